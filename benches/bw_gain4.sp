@@ -1,0 +1,55 @@
+* bw_gain4: -3 dB bandwidth with Vb set for a gain of 4 at 1 MHz
+
+*----------------------------------------------------------------
+* Include
+*----------------------------------------------------------------
+.include path_fixture.inc
+
+*----------------------------------------------------------------
+* Force
+*----------------------------------------------------------------
+vsig   sig  0  dc 0 ac 1
+vtsig  tsig 0  0
+vvb    vbs  0  0
+
+.save v(out) v(in)
+
+*----------------------------------------------------------------
+* Control
+*----------------------------------------------------------------
+.control
+
+* Vb search by bisection
+let vb_low = 0
+let vb_high = 1.32
+let step = 0
+while step < 16
+  let vb_try = (vb_low + vb_high)/2
+  alter vvb dc = $&vb_try
+  ac lin 1 1e6 1e6
+  let gain_try = abs(v(out)/v(in))
+  if gain_try > 4
+    let vb_high = vb_try
+  else
+    let vb_low = vb_try
+  end
+  destroy
+  let step = step + 1
+end
+if abs(gain_try - 4) > 0.02
+  echo "gain 4 not reached: last gain $&gain_try at vb $&vb_try"
+  quit 1
+end
+
+* response
+ac dec 40 100k 1g
+let gain = abs(v(out)/v(in))
+meas ac gain_1mhz find gain at=1e6
+let gain_db = db(gain/gain_1mhz)
+meas ac bw when gain_db=-3 fall=last
+let bw_mhz = bw/1e6
+echo "vb for gain 4: $&vb_try V"
+print bw_mhz
+.endc
+
+.end

@@ -1,0 +1,32 @@
+* gain1_ac: small-signal response at gain 1 (Vb = 0)
+
+*----------------------------------------------------------------
+* Include
+*----------------------------------------------------------------
+.include path_fixture.inc
+
+*----------------------------------------------------------------
+* Force
+*----------------------------------------------------------------
+vsig   sig  0  dc 0 ac 1
+vtsig  tsig 0  0
+vvb    vbs  0  0
+
+.save v(out) v(in)
+
+*----------------------------------------------------------------
+* Control
+*----------------------------------------------------------------
+.control
+ac dec 40 100k 1g
+let gain = abs(v(out)/v(in))
+meas ac gain_1mhz find gain at=1e6
+meas ac gain_peak max gain
+let peaking_db = 20*log10(gain_peak/gain_1mhz)
+let gain_db = db(gain/gain_1mhz)
+meas ac bw when gain_db=-3 fall=last
+let bw_mhz = bw/1e6
+print peaking_db bw_mhz
+.endc
+
+.end

@@ -1,0 +1,34 @@
+* gain2_mc: gain-2 test setting at 1 MHz, one mismatch sample a run
+
+*----------------------------------------------------------------
+* Include
+*----------------------------------------------------------------
+.include path_fixture.inc
+
+*----------------------------------------------------------------
+* Parameters
+*----------------------------------------------------------------
+* Test mode: tone on tin, fixed gain 2. Vb at the supply, where the gain
+* element loads vref most.
+.param tsv=1 g2v=1
+
+*----------------------------------------------------------------
+* Force
+*----------------------------------------------------------------
+vsig   sig  0  0
+vtsig  tsig 0  dc 0 ac 1
+vvb    vbs  0  {vdd}
+
+.save v(out) v(tin)
+
+*----------------------------------------------------------------
+* Control
+*----------------------------------------------------------------
+.control
+ac lin 1 1e6 1e6
+let gain = abs(v(out)/v(tin))
+let error_pct = 100*(gain/2 - 1)
+print gain error_pct
+.endc
+
+.end

@@ -1,0 +1,80 @@
+* thd: harmonic distortion at 200 mVpp output, gain 2 set by Vb
+
+*----------------------------------------------------------------
+* Include
+*----------------------------------------------------------------
+.include path_fixture.inc
+
+*----------------------------------------------------------------
+* Parameters
+*----------------------------------------------------------------
+.param vout_pk=0.1 fsig=1e6
+
+*----------------------------------------------------------------
+* Force
+*----------------------------------------------------------------
+vsig   sig  0  dc 0 ac 1 sin(0 {vout_pk/2} {fsig})
+vtsig  tsig 0  0
+vvb    vbs  0  0
+
+.save v(out) v(in)
+
+*----------------------------------------------------------------
+* Control
+*----------------------------------------------------------------
+.control
+
+* Vb search for gain 2 at 1 MHz
+let vb_low = 0
+let vb_high = 1.32
+let step = 0
+while step < 16
+  let vb_try = (vb_low + vb_high)/2
+  alter vvb dc = $&vb_try
+  ac lin 1 1e6 1e6
+  let gain_try = abs(v(out)/v(in))
+  if gain_try > 2
+    let vb_high = vb_try
+  else
+    let vb_low = vb_try
+  end
+  destroy
+  let step = step + 1
+end
+if abs(gain_try - 2) > 0.01
+  echo "gain 2 not reached: last gain $&gain_try at vb $&vb_try"
+  quit 1
+end
+echo "vb for gain 2: $&vb_try V"
+
+* input sized for 200 mVpp at the output
+let amplitude = 0.1/gain_try
+alter @vsig[sin] = [ 0 $&amplitude 1e6 ]
+tran 1n 9u 4u 1n
+
+* harmonics over five periods
+linearize v(out)
+let t = time
+let x = v(out) - mean(v(out))
+let w = 2*pi*1e6
+let harmonic = vector(9)
+let k = 1
+while k < 10
+  let re = mean(x*cos(k*w*t))
+  let im = mean(x*sin(k*w*t))
+  let harmonic[k-1] = 2*sqrt(re^2 + im^2)
+  let k = k + 1
+end
+let fundamental = harmonic[0]
+let residue = 0
+let k = 1
+while k < 9
+  let residue = residue + harmonic[k]^2
+  let k = k + 1
+end
+let vout_pp = 2*fundamental
+let thd_dbc = 10*log10(residue) - 20*log10(fundamental)
+print vout_pp thd_dbc
+.endc
+
+.end
