@@ -20,24 +20,26 @@ vvb    vbs  0  0
 .control
 
 * Vb search by bisection
-let vb_low = 0
-let vb_high = 1.32
+set vb_low = 0
+set vb_high = 1.32
 let step = 0
 while step < 16
-  let vb_try = (vb_low + vb_high)/2
+  let vb_try = ($vb_low + $vb_high)/2
   alter vvb dc = $&vb_try
   ac lin 1 1e6 1e6
-  let gain_try = abs(v(out)/v(in))
-  if gain_try > 4
-    let vb_high = vb_try
+  let gain_now = abs(v(out)/v(in))
+  set gain_try = "$&gain_now"
+  if gain_now > 4
+    set vb_high = "$&vb_try"
   else
-    let vb_low = vb_try
+    set vb_low = "$&vb_try"
   end
   destroy
   let step = step + 1
 end
-if abs(gain_try - 4) > 0.02
-  echo "gain 4 not reached: last gain $&gain_try at vb $&vb_try"
+let gain_found = $gain_try
+if abs(gain_found - 4) > 0.02
+  echo "gain 4 not reached: last gain $gain_try at vb $vb_low to $vb_high V"
   quit 1
 end
 
@@ -48,7 +50,7 @@ meas ac gain_1mhz find gain at=1e6
 let gain_db = db(gain/gain_1mhz)
 meas ac bw when gain_db=-3 fall=last
 let bw_mhz = bw/1e6
-echo "vb for gain 4: $&vb_try V"
+echo "vb for gain 4: $vb_low to $vb_high V"
 print bw_mhz
 .endc
 

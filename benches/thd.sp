@@ -25,30 +25,32 @@ vvb    vbs  0  0
 .control
 
 * Vb search for gain 2 at 1 MHz
-let vb_low = 0
-let vb_high = 1.32
+set vb_low = 0
+set vb_high = 1.32
 let step = 0
 while step < 16
-  let vb_try = (vb_low + vb_high)/2
+  let vb_try = ($vb_low + $vb_high)/2
   alter vvb dc = $&vb_try
   ac lin 1 1e6 1e6
-  let gain_try = abs(v(out)/v(in))
-  if gain_try > 2
-    let vb_high = vb_try
+  let gain_now = abs(v(out)/v(in))
+  set gain_try = "$&gain_now"
+  if gain_now > 2
+    set vb_high = "$&vb_try"
   else
-    let vb_low = vb_try
+    set vb_low = "$&vb_try"
   end
   destroy
   let step = step + 1
 end
-if abs(gain_try - 2) > 0.01
-  echo "gain 2 not reached: last gain $&gain_try at vb $&vb_try"
+let gain_found = $gain_try
+if abs(gain_found - 2) > 0.01
+  echo "gain 2 not reached: last gain $gain_try at vb $vb_low to $vb_high V"
   quit 1
 end
-echo "vb for gain 2: $&vb_try V"
+echo "vb for gain 2: $vb_low to $vb_high V"
 
 * input sized for 200 mVpp at the output
-let amplitude = 0.1/gain_try
+let amplitude = 0.1/gain_found
 alter @vsig[sin] = [ 0 $&amplitude 1e6 ]
 tran 1n 9u 4u 1n
 

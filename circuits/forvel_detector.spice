@@ -5,7 +5,7 @@
 .subckt forvel_detector in vdet det rep vdd vss
 
 * coupling and gate bias
-xcc in   gate cap_cmim w=58u l=58u      $ 5 pF, 45 times the follower gate, divider under 2.7%
+xcc in   gate cap_cmim w=58u l=58u      $ 5 pF, 36 to 52 times the follower gate
 xrb gate vdet vss rhigh w=0.5u l=463u   $ 1.5 MOhm, 21 kHz corner with xcc
 
 * followers

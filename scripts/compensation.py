@@ -38,7 +38,7 @@ R_LOAD   = 10e3       # specified load
 C_LOAD   = 2e-12
 C_WIRE   = 30e-15     # estimated wire load on out
 C_FF     = 0.4e-12    # forvel_atten
-R_M      = 2.7e3      # forvel_amp, rppd 1 x 10 um
+R_M      = 2.15e3     # forvel_amp, rppd 1 x 8 um
 C_M      = 22e-6 ** 2 * 1.5e-3   # forvel_amp, cap_cmim 22 x 22 um
 
 DEVICES = {"xm1": "n", "xm2": "n", "xm3": "p", "xm4": "p", "xm5": "n", "xm6": "p"}

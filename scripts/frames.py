@@ -62,7 +62,7 @@ class Tester:
 def standard_sequence(frame3_us):
     tester = Tester()
     tester.reset()
-    tester.frame(1000, "0110_1011")                      # wrong key
+    tester.frame(1000, "0110_1101")                      # wrong key, payload would select tin
     tester.frame(3000, "1010_1011")                      # tin, gain 2, replica
     tester.frame(round(frame3_us * 1000), "1010_0111")   # tin, gain 2, detector
     return tester
@@ -83,7 +83,7 @@ def write(tester, path):
 def main():
     root = Path(__file__).resolve().parent.parent
     parser = argparse.ArgumentParser(description="Write the tester frames as an ngspice include.")
-    parser.add_argument("--frame3-us", type=float, default=120.0, help="start of the detector frame")
+    parser.add_argument("--frame3-us", type=float, default=90.0, help="start of the detector frame")
     parser.add_argument("--output", type=Path, default=root / "benches" / "top_frames.inc")
     args = parser.parse_args()
     write(standard_sequence(args.frame3_us), args.output)

@@ -1,0 +1,32 @@
+* ------------------------------------------------------------------------
+* forvel_balance.spice   balance servo for the gain element PMOS gate
+* ------------------------------------------------------------------------
+
+.subckt forvel_balance vb vbp vhi vmid vlo vdd vss
+
+* The replicas are full copies of forvel_gain, not narrower cells, and must be
+* changed with it. The NMOS threshold moves about 11 mV between 2.8u and 5u
+* fingers at slow_cold, which a scaled replica would carry into the balance
+* near gain 2.
+
+* replicas
+xrn vhi vb  mid vmid sg13_lv_nmos w=6.4u l=2u ng=1 as=2.2p ad=2.2p ps=13.6u pd=13.6u $ copy of the element NMOS
+xrp mid vbp vlo vmid sg13_lv_pmos w=36u  l=2u ng=2 as=8.1p ad=6.1p ps=40u   pd=20u   $ copy of the element PMOS
+
+* servo, midpoint on the inverting input
+* The mirror is about twenty-five times the follower's in area, so that
+* the random offset (about 2 mV sigma) moves the balance by about 14% sigma.
+xservo vdd vss vmid mid vbp forvel_aux
++ slices=1 pair_fingers=2 pair_length=4u mirror_fingers=4 mirror_width=4.7u mirror_length=4u
++ cm_side=30u rm_length=20u
+
+* The midpoint conductance falls to about 1 uS near gain 1.01, which would put
+* its pole inside the loop. Cc carries vbp straight onto the midpoint above that
+* pole. Keep it small: a larger Cc feeds vbp almost directly into the inverting
+* input and raises the overshoot near gain 3.
+xcc vbp mid cap_cmim w=8u l=8u $ 0.1 pF
+
+* wire
+cmid mid vss 5f
+
+.ends forvel_balance

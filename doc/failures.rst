@@ -1,0 +1,83 @@
+Design failures
+===============
+
+Each failure met while the first cut was built is kept here with its cause
+and fix. Figures are from schematic simulations at the corner named.
+
+1. Gain-1 setting 5 % high
+--------------------------
+
+The first amplifier (M1, M2 at 3/1 um, mirror 6/0.5 um) gave a gain of 1.056
+at Vb = 0 at slow_cold, and the gain-2 setting would have read 6 % high. The
+loop forces equal currents in M1 and M2, but the diode node of the mirror
+loses part of the M2 signal current into the output conductances of M2 and
+M4, so the mirror delivers about 6 % less than M1 takes. Longer M1 and M2
+alone did not help, since the lower mirror node then pushed M2 towards
+triode. The mirror was made wide and short (32/0.5 um, weak inversion) so
+that gm4 is well above gm2, and M1 was made 2 % narrower than M2 to take the
+same share off the input path. The gain-2 setting now sits between -1.3 %
+and 0.0 % over the four corners.
+
+2. Gain-1 peaking from the closed-loop zeros
+--------------------------------------------
+
+With M2 at 8/2 um the gain-1 response peaked by 1.4 dB at slow_cold although
+the loop phase margin was 77 degrees. The input path bypasses the mirror and
+the feedback network, so the closed-loop response carries zeros at the
+mirror pole and at the tap pole, where a large M2 gate loads R1. M1 and M2
+were shortened to 0.5 um (a quarter of the gate area) and Cff was raised to
+0.4 pF. Peaking is now 0.3 to 0.7 dB.
+
+3. Gain-4 bandwidth low at slow_hot
+-----------------------------------
+
+The bias-free transconductors lose gm with temperature (about 1.65 times
+from slow_cold to slow_hot at L = 1 um), so a Cm chosen for gain-1 peaking at
+slow_cold left 7.4 MHz at gain 4 at slow_hot. At L = 0.5 um the ratio is
+1.38, and with Cm at 0.73 pF the gain-4 bandwidth at slow_hot is 8.8 MHz.
+The margin is thin and the extracted core may take it; it is the first row
+to watch once the core is drawn.
+
+4. Maximum gain 3.97 at slow_hot
+--------------------------------
+
+With the element at 5.6/2 um (NMOS) and 32/2 um (PMOS) an ideal servo gave
+4.6 at slow_hot, but the aux core of the balance servo stops 60 mV above
+VSS, so the PMOS never fully turns on and the gain was 3.97. Both devices
+were widened by 14 % (6.4/2 um and 36/2 um); the gain at Vb = VDD is now 4.45
+at slow_hot.
+
+5. Reset held from time zero not seen by the serial port model
+--------------------------------------------------------------
+
+With rst_n low from t = 0 the register stayed unknown (shown as 0 by the
+bridges) and ignored the good frames. d_cosim sets the module inputs before
+any Verilog process waits, so no falling edge of rst_n is ever seen. The
+tester now starts with rst_n high and pulls it low from 20 to 500 ns.
+
+6. Test bus not open at fast_hot
+--------------------------------
+
+The first check of the wrong-key frame read the test bus, expecting it open
+(0 V). At fast_hot the off-leakage of the three bus switches charges the
+1 GOhm meter to 0.77 V, so an open bus can't be told from a selected one.
+The wrong-key frame now carries a payload that would select tin in normal
+mode, and the check reads the tone at the output (0.03 mV at fast_hot
+against 400 to 680 mV when a frame with a correct key carries the same
+payload).
+
+7. Detector replica slow to recover
+-----------------------------------
+
+With equal bleeds in the detector and the replica follower, the replica
+needed about 190 us to recover after the test bus (at 0 V) was switched
+onto it. The replica now has eight bleed units on three times the width,
+which gives the density ratio k = 8/3 and a recovery of 36 us at slow_cold.
+
+8. Detector reading taken before it settled
+-------------------------------------------
+
+When the detector is switched onto the bus, the bus charge lifts it by about
+30 mV and it settles with its small-signal time constant, still 1.3 mV high
+60 us later at slow_cold. The detector frame was moved from 120 us to 90 us,
+so the reading at 190 to 199 us comes 100 us after the switch.
