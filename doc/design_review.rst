@@ -5,7 +5,7 @@ The plan was read against the specification before design work, and again
 later for a second set of cases. Each fault found is listed below with the
 failing case, its severity, the fix and the test or run that covers it.
 Results are from the schematic (estimated wire loads), in the sign-off run
-of the commit that carries this file, unless the entry names another run.
+of commit 0384dc5 in .ci/run, unless the entry names another run.
 
 1. Faults in the plan
 ---------------------
@@ -76,7 +76,7 @@ The table below keeps the first review's findings.
      - Register loads on the rising edge of csn after exactly eight bits
        with the key; rst_n clears it at once.
      - top_test drives a wrong-key frame first (wrong_key_ignored row:
-       0.03 mV at the output). The logic bench with short, long and double
+       0.05 mV at most at the output). The logic bench with short, long and double
        frames is open.
    * - DR-10
      - Maximum gain sized at the wrong corner.
@@ -138,8 +138,11 @@ the run showed.
        capacitor from vbp to the midpoint bypasses the slow pole.
      - balance_step: worst overshoot 0.8 % (slow_cold, at gain 2). The
        loop's own phase margin, at least 69 deg at gains 1.003 to 3, was
-       taken from a separate loop-gain run, since a step on Vb reaches the
-       loop only through the slow pole at the lowest gains.
+       taken from a separate loop-gain run outside CI, since a step on Vb
+       reaches the loop only through the slow pole at the lowest gains.
+       Without the capacitor the loop was also stable (4.6 % at most),
+       because the replica PMOS's own gate-drain capacitance bypasses the
+       pole; a larger capacitor made gain 3 worse, so it is kept small.
    * - 3
      - The gain-2 setting depends on Vb through vref, and its benches leave
        Vb open.
@@ -147,4 +150,4 @@ the run showed.
      - gain2_mc and top_test run at Vb = VDD. The follower's impedance is
        held under 75 Ohm at 1 MHz by a row of the project's own.
      - vref_impedance: 68 Ohm at slow_hot, 39 Ohm or less elsewhere.
-       gain2_mismatch: -0.68 % to +0.90 % over 40 samples at slow_cold.
+       gain2_mismatch: -0.63 % to +0.94 % over 40 samples at slow_cold.

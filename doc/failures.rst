@@ -62,7 +62,7 @@ The first check of the wrong-key frame read the test bus, expecting it open
 (0 V). At fast_hot the off-leakage of the three bus switches charges the
 1 GOhm meter to 0.77 V, so an open bus can't be told from a selected one.
 The wrong-key frame now carries a payload that would select tin in normal
-mode, and the check reads the tone at the output (0.03 mV at fast_hot
+mode, and the check reads the tone at the output (0.05 mV at most
 against 400 to 680 mV when a frame with a correct key carries the same
 payload).
 
@@ -81,3 +81,36 @@ When the detector is switched onto the bus, the bus charge lifts it by about
 30 mV and it settles with its small-signal time constant, still 1.3 mV high
 60 us later at slow_cold. The detector frame was moved from 120 us to 90 us,
 so the reading at 190 to 199 us comes 100 us after the switch.
+
+9. Gain-1 resonance at ff, 1.32 V, -40 C (open)
+-----------------------------------------------
+
+At this crossing the gain-1 response peaks by 7.6 dB near 560 MHz, and the
+loop crosses over at 395 MHz with 45 degrees of margin. The bias-free
+transconductors are strongest there, and above the Rm-Cm zero the loop
+gain flattens at about gm2 Rm, which exceeds 1, so the crossover moves out
+to where the output and mirror poles act. Two attempts with a shorter Rm
+were recorded: at 1.6 kOhm the peak fell to 3.5 dB, and at 1.1 kOhm to
+1.2 dB with 79 degrees of margin, but then the gain-1 peaking at slow_cold
+rose to 1.3 dB and the overshoot at the slow corners to 14 to 20 %. Rm was
+kept at 2.1 kOhm, and the case is open in signoff/pending.
+
+10. Gain-1 margin at ss, 1.08 V, -40 C with low passives (open)
+---------------------------------------------------------------
+
+With the passives at their low end, Cm and Rm fall by about 10 % and the
+margin at gain 1 drops from 75 to 62 degrees: 1.37 dB of peaking and 21.6 %
+overshoot, over the 1.2 dB and 16 % limits. A larger Cm would cure it but
+takes the gain-4 bandwidth at slow_hot below 8 MHz, and a shorter Rm (the
+attempts of entry 9) makes it worse (1.9 dB and 26 % at 1.6 kOhm). The
+case is open in signoff/pending.
+
+11. Mid-rail follower current
+-----------------------------
+
+Holding the follower's output impedance under 75 Ohm at 1 MHz at slow_hot
+takes seven output slices, 166 uA at typical against the plan's 60 uA. The
+first stage of the bias-free core has an intrinsic gain of only 20 to 27,
+so the closed-loop impedance can't fall much below 1/(A1 gm) of the
+inverter. The whole circuit still draws 0.66 mA at typical, under the
+0.9 mA limit.
