@@ -1,4 +1,7 @@
-* bw_gain4: -3 dB bandwidth with Vb set for a gain of 4 at 1 MHz
+Forvel bw_gain4: -3 dB bandwidth with Vb set for a gain of 4 at 1 MHz
+* ------------------------------------------------------------------------
+* bw_gain4.sp   -3 dB bandwidth with Vb set for gain 4
+* ------------------------------------------------------------------------
 
 *----------------------------------------------------------------
 * Include

@@ -1,4 +1,7 @@
-* gain1_ac: small-signal response at gain 1 (Vb = 0)
+Forvel gain1_ac: small-signal response at gain 1 (Vb = 0)
+* ------------------------------------------------------------------------
+* gain1_ac.sp   small-signal response at gain 1 (Vb = 0)
+* ------------------------------------------------------------------------
 
 *----------------------------------------------------------------
 * Include

@@ -1,4 +1,7 @@
-* gain1_loop: loop gain at gain 1 (Vb = 0), Tian probe at the M2 gate
+Forvel gain1_loop: loop gain at gain 1 (Vb = 0), Tian probe at the M2 gate
+* ------------------------------------------------------------------------
+* gain1_loop.sp   loop gain at gain 1 with a Tian probe
+* ------------------------------------------------------------------------
 
 *----------------------------------------------------------------
 * Include

@@ -1,4 +1,7 @@
-* gain1_step: small step response at gain 1 (Vb = 0)
+Forvel gain1_step: small step response at gain 1 (Vb = 0)
+* ------------------------------------------------------------------------
+* gain1_step.sp   small step response at gain 1 (Vb = 0)
+* ------------------------------------------------------------------------
 
 *----------------------------------------------------------------
 * Include

@@ -1,4 +1,7 @@
-* gain2_mc: gain-2 test setting at 1 MHz, one mismatch sample a run
+Forvel gain2_mc: gain-2 test setting at 1 MHz, one mismatch sample a run
+* ------------------------------------------------------------------------
+* gain2_mc.sp   gain-2 test setting, one mismatch sample a run
+* ------------------------------------------------------------------------
 
 *----------------------------------------------------------------
 * Include

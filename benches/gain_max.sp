@@ -1,4 +1,7 @@
-* gain_max: gain at 1 MHz with Vb at the supply
+Forvel gain_max: gain at 1 MHz with Vb at the supply
+* ------------------------------------------------------------------------
+* gain_max.sp   gain at 1 MHz with Vb at the supply
+* ------------------------------------------------------------------------
 
 *----------------------------------------------------------------
 * Include

@@ -1,4 +1,7 @@
-* powerup: gain-2 setting after a supply ramp with a tone applied
+Forvel powerup: gain-2 setting after a supply ramp with a tone applied
+* ------------------------------------------------------------------------
+* powerup.sp   gain-2 setting after a supply ramp with a tone
+* ------------------------------------------------------------------------
 
 *----------------------------------------------------------------
 * Include

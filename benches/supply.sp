@@ -1,4 +1,7 @@
-* supply: idle supply current of the whole circuit
+Forvel supply: idle supply current of the whole circuit
+* ------------------------------------------------------------------------
+* supply.sp   idle supply current of the whole circuit
+* ------------------------------------------------------------------------
 
 *----------------------------------------------------------------
 * Include

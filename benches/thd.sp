@@ -1,4 +1,7 @@
-* thd: harmonic distortion at 200 mVpp output, gain 2 set by Vb
+Forvel thd: harmonic distortion at 200 mVpp output, gain 2 set by Vb
+* ------------------------------------------------------------------------
+* thd.sp   harmonic distortion at gain 2 and 200 mVpp
+* ------------------------------------------------------------------------
 
 *----------------------------------------------------------------
 * Include

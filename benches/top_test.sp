@@ -1,4 +1,7 @@
-* top_test: whole circuit in test mode, serial port in the loop
+Forvel top_test: whole circuit in test mode, serial port in the loop
+* ------------------------------------------------------------------------
+* top_test.sp   whole circuit in test mode with the serial port
+* ------------------------------------------------------------------------
 
 *----------------------------------------------------------------
 * Include

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* forvel_analog.spice   analog path: core, references, detector, test bus
+* forvel_analog.spice   analog path with references, detector and test bus
 * ------------------------------------------------------------------------
 
 .subckt forvel_analog vdd vss in tin vb out atb tin_sel tin_selb gain2 gain2b atb_det atb_rep atb_vref

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* forvel_core.spice   drawn core: amplifier, gain setting and muxes
+* forvel_core.spice   amplifier, gain setting and muxes of the core
 * ------------------------------------------------------------------------
 
 .subckt forvel_core vdd vss in_node tin_node out vref vb vbp tin_sel tin_selb gain2 gain2b

@@ -92,8 +92,12 @@ gain flattens at about gm2 Rm, which exceeds 1, so the crossover moves out
 to where the output and mirror poles act. Two attempts with a shorter Rm
 were recorded: at 1.6 kOhm the peak fell to 3.5 dB, and at 1.1 kOhm to
 1.2 dB with 79 degrees of margin, but then the gain-1 peaking at slow_cold
-rose to 1.3 dB and the overshoot at the slow corners to 14 to 20 %. Rm was
-kept at 2.1 kOhm, and the case is open in signoff/pending.
+rose to 1.3 dB and the overshoot at the slow corners to 14 to 20 %. A third
+attempt made Rm an NMOS in triode with its gate on VDD, so that Rm would
+track 1/gm2 over process and temperature. At 4.5/0.5 um it held ff, 1.32 V,
+-40 C to 1.5 dB but gave 23 to 24 % overshoot at fs and ss at -40 C and
+12 % at typical; at 2.6/0.5 um the peaking at slow_cold rose to 2.1 dB. Rm
+was kept at 2.1 kOhm of rppd, and the case is open in signoff/pending.
 
 10. Gain-1 margin at ss, 1.08 V, -40 C with low passives (open)
 ---------------------------------------------------------------
