@@ -7,7 +7,7 @@ CORNER  ?= typical
 JOBS    ?= $(shell nproc)
 PYTHON  ?= python3
 
-.PHONY: all build frames top bench mc test pending clean
+.PHONY: all build frames top bench mc unit test pending clean
 
 all: build
 
@@ -37,8 +37,13 @@ bench: build
 mc: build
 	signoff sim $(CONFIG) gain2_mc --corner slow_cold --samples 40 -j $(JOBS) --out build/sim/gain2_mc
 
+# ---------------------------------------------------------------- tests
+# Known-answer tests of the waveform measurements
+unit:
+	$(PYTHON) -m unittest discover -s tests -v
+
 # ---------------------------------------------------------------- sign-off
-test: build
+test: build unit
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config -j $(JOBS) || status=1; \

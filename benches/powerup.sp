@@ -28,17 +28,8 @@ vvb    vbs  0  0
 * Everything starts from zero, so the bias-free cores must start by
 * themselves; the gain is read 30 us after the ramp ends.
 .control
-tran 2n 45u 40u 2n uic
-linearize v(out) v(tin)
-let t = time
-let w = 2*pi*1e6
-let out_re = mean(v(out)*cos(w*t))
-let out_im = mean(v(out)*sin(w*t))
-let tin_re = mean(v(tin)*cos(w*t))
-let tin_im = mean(v(tin)*sin(w*t))
-let gain = sqrt(out_re^2 + out_im^2)/sqrt(tin_re^2 + tin_im^2)
-let gain_error_pct = 100*(gain/2 - 1)
-print gain gain_error_pct
+tran 2n 45u 0 2n uic
+wrdata powerup.dat v(out) v(tin)
 .endc
 
 .end

@@ -55,31 +55,8 @@ echo "vb for gain 2: $vb_low to $vb_high V"
 * input sized for 200 mVpp at the output
 let amplitude = 0.1/gain_found
 alter @vsig[sin] = [ 0 $&amplitude 1e6 ]
-tran 1n 9u 4u 1n
-
-* harmonics over five periods
-linearize v(out)
-let t = time
-let x = v(out) - mean(v(out))
-let w = 2*pi*1e6
-let harmonic = vector(9)
-let k = 1
-while k < 10
-  let re = mean(x*cos(k*w*t))
-  let im = mean(x*sin(k*w*t))
-  let harmonic[k-1] = 2*sqrt(re^2 + im^2)
-  let k = k + 1
-end
-let fundamental = harmonic[0]
-let residue = 0
-let k = 1
-while k < 9
-  let residue = residue + harmonic[k]^2
-  let k = k + 1
-end
-let vout_pp = 2*fundamental
-let thd_dbc = 10*log10(residue) - 20*log10(fundamental)
-print vout_pp thd_dbc
+tran 1n 9u 0 1n
+wrdata thd.dat v(out)
 .endc
 
 .end

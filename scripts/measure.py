@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------
+# measure.py   tone, distortion and step figures from bench waveforms
+# ------------------------------------------------------------------------
+"""Figures that the benches take from their transient waveforms.
+
+Each bench writes its waveforms with ngspice's wrdata (a time column before
+each vector) into its run folder, and this script prints the figures as
+'name = value' lines. A missing, short or garbled file, or a window that
+the run doesn't cover, stops it with an error.
+"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- input
+def read_wrdata(path, names):
+    """The vectors of a wrdata file, as a time array and one array a name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no waveform file {path}")
+    try:
+        table = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path} is not a wrdata table: {error}") from None
+    if table.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path} has {table.shape[1]} columns, not {2 * len(names)} for {', '.join(names)}")
+    if table.shape[0] < 16 or not numpy.all(numpy.isfinite(table)):
+        raise MeasureError(f"{path} has too few rows or a value that is not a number")
+    time = table[:, 0]
+    if numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not rise")
+    return time, {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def window(time, start, stop):
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 16:
+        raise MeasureError(f"window {start:g} to {stop:g} s holds only {inside.sum()} samples")
+    return inside
+
+
+def clipped(time, value, start, stop):
+    """The samples of a window, with its two ends interpolated in."""
+    inside = window(time, start, stop)
+    t = numpy.concatenate([[start], time[inside], [stop]])
+    return t, numpy.interp(t, time, value)
+
+
+# ---------------------------------------------------------------- figures
+def harmonic(time, value, frequency, start, stop, order=1):
+    """Peak amplitude of one harmonic, by a single-bin DFT over a whole number of periods."""
+    periods = (stop - start) * frequency
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not a whole number of periods at {frequency:g} Hz")
+    t, v = clipped(time, value, start, stop)
+    v = v - numpy.trapezoid(v, t) / (stop - start)
+    omega = 2 * math.pi * frequency * order
+    real = numpy.trapezoid(v * numpy.cos(omega * t), t)
+    imaginary = numpy.trapezoid(v * numpy.sin(omega * t), t)
+    return 2 * math.hypot(real, imaginary) / (stop - start)
+
+
+def thd_dbc(time, value, frequency, start, stop, orders=9):
+    fundamental = harmonic(time, value, frequency, start, stop)
+    if fundamental <= 0:
+        raise MeasureError("no fundamental")
+    rest = [harmonic(time, value, frequency, start, stop, order) for order in range(2, orders + 1)]
+    return 10 * math.log10(sum(part ** 2 for part in rest)) - 20 * math.log10(fundamental)
+
+
+def average(time, value, start, stop):
+    t, v = clipped(time, value, start, stop)
+    return numpy.trapezoid(v, t) / (stop - start)
+
+
+def overshoot_pct(time, value, before, edge, settle):
+    """Overshoot of a step at edge, against the level in the window before.
+    The settled level at the peak is taken from a straight line through the
+    two halves of the settle window, which removes a slow droop."""
+    level = average(time, value, *before)
+    after = window(time, edge, settle[0])
+    rising = value[after].mean() >= level
+    index = numpy.argmax(value[after]) if rising else numpy.argmin(value[after])
+    peak_time, peak = time[after][index], value[after][index]
+    middle = (settle[0] + settle[1]) / 2
+    early = average(time, value, settle[0], middle)
+    late = average(time, value, middle, settle[1])
+    slope = (late - early) / (middle - settle[0])
+    settled = early + slope * (peak_time - (settle[0] + middle) / 2)
+    if abs(settled - level) < 1e-6:
+        raise MeasureError("the output did not step")
+    return 100 * (peak - settled) / (settled - level)
+
+
+# ---------------------------------------------------------------- benches
+def top_test(folder, scale):
+    time, wave = read_wrdata(folder / "top_test.dat", ["out", "tin", "atb"])
+    gain = harmonic(time, wave["out"], 1e6, 100e-6, 110e-6) / harmonic(time, wave["tin"], 1e6, 100e-6, 110e-6)
+    amplitude = harmonic(time, wave["out"], 1e6, 189e-6, 199e-6)
+    replica = average(time, wave["atb"], 80e-6, 88e-6)
+    detector = average(time, wave["atb"], 190e-6, 199e-6)
+    reading = scale * (replica - detector)
+    return {"gain_error_pct": 100 * (gain / 2 - 1),
+            "amplitude": amplitude,
+            "reading": reading,
+            "reading_error_pct": 100 * (reading / amplitude - 1),
+            "wrong_key_out_mv": 1e3 * harmonic(time, wave["out"], 1e6, 1.95e-6, 2.95e-6)}
+
+
+def thd(folder):
+    time, wave = read_wrdata(folder / "thd.dat", ["out"])
+    return {"vout_pp": 2 * harmonic(time, wave["out"], 1e6, 4e-6, 9e-6),
+            "thd_dbc": thd_dbc(time, wave["out"], 1e6, 4e-6, 9e-6)}
+
+
+def powerup(folder):
+    time, wave = read_wrdata(folder / "powerup.dat", ["out", "tin"])
+    gain = harmonic(time, wave["out"], 1e6, 40e-6, 45e-6) / harmonic(time, wave["tin"], 1e6, 40e-6, 45e-6)
+    return {"gain": gain, "gain_error_pct": 100 * (gain / 2 - 1)}
+
+
+def step(folder):
+    time, wave = read_wrdata(folder / "gain1_step.dat", ["out"])
+    return {"overshoot_pct": overshoot_pct(time, wave["out"], (50e-9, 95e-9), 100e-9, (340e-9, 460e-9))}
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=["top_test", "thd", "powerup", "gain1_step"])
+    parser.add_argument("--folder", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")))
+    parser.add_argument("--scale", type=float, default=1.18, help="detector reading scale of the datasheet")
+    args = parser.parse_args(arguments)
+    try:
+        figures = {"top_test": lambda: top_test(args.folder, args.scale), "thd": lambda: thd(args.folder),
+                   "powerup": lambda: powerup(args.folder), "gain1_step": lambda: step(args.folder)}[args.bench]()
+    except MeasureError as error:
+        print(f"measure.py {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"measure.py {args.bench}: {name} is not a number", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6e}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
