@@ -5,7 +5,7 @@ The plan was read against the specification before design work, and again
 later for a second set of cases. Each fault found is listed below with the
 failing case, its severity, the fix and the test or run that covers it.
 Results are from the schematic (estimated wire loads), in the sign-off run
-of commit 0384dc5 in .ci/run, unless the entry names another run.
+of commit fbd302a in .ci/run, unless the entry names another run.
 
 1. Faults in the plan
 ---------------------
@@ -34,7 +34,7 @@ The table below keeps the first review's findings.
      - Mirror 32/0.5 um in weak inversion (pole above 400 MHz), the poles in
        the loop model of scripts/compensation.py.
      - gain1_loop, gain1_ac, gain1_step at slow_cold first: phase margin
-       75 deg, peaking 0.51 dB, overshoot 8.6 %.
+       75 deg, peaking 0.51 dB, overshoot 8.7 %.
    * - DR-3
      - DC-coupled detector reads the output offset.
      - serious
@@ -88,7 +88,7 @@ The table below keeps the first review's findings.
      - serious
      - Non-dominant poles kept to 17 deg at the crossover, Cff 0.4 pF.
      - gain1_ac, gain1_step, gain1_loop at slow_cold and every corner:
-       peaking at most 0.74 dB, overshoot at most 8.6 %.
+       peaking at most 0.74 dB, overshoot at most 8.7 %.
    * - DR-12
      - Detector needs a scale as well as k.
      - serious

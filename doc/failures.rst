@@ -34,7 +34,7 @@ were shortened to 0.5 um (a quarter of the gate area) and Cff was raised to
 The bias-free transconductors lose gm with temperature (about 1.65 times
 from slow_cold to slow_hot at L = 1 um), so a Cm chosen for gain-1 peaking at
 slow_cold left 7.4 MHz at gain 4 at slow_hot. At L = 0.5 um the ratio is
-1.38, and with Cm at 0.73 pF the gain-4 bandwidth at slow_hot is 8.8 MHz.
+1.38, and with Cm at 0.73 pF the gain-4 bandwidth at slow_hot is 8.7 MHz.
 The margin is thin and the extracted core may take it; it is the first row
 to watch once the core is drawn.
 
@@ -44,8 +44,8 @@ to watch once the core is drawn.
 With the element at 5.6/2 um (NMOS) and 32/2 um (PMOS) an ideal servo gave
 4.6 at slow_hot, but the aux core of the balance servo stops 60 mV above
 VSS, so the PMOS never fully turns on and the gain was 3.97. Both devices
-were widened by 14 % (6.4/2 um and 36/2 um); the gain at Vb = VDD is now 4.45
-at slow_hot.
+were widened by 14 % (6.4/2 um and 36/2 um), with the servo replicas to
+match, and the gain at Vb = VDD is now 4.61 at slow_hot.
 
 5. Reset held from time zero not seen by the serial port model
 --------------------------------------------------------------

@@ -17,7 +17,7 @@ serial port runs in the whole-circuit testbench, and no block is drawn yet.
 
 ## 1. Key parameters
 
-The figures below come from the sign-off run of commit 0384dc5
+The figures below come from the sign-off run of commit fbd302a
 (`signoff run signoff/forvel.toml` in `.ci/run`, 2026-12-24), on the
 schematic with estimated wire loads. No figure here is from an extracted
 layout or from a model.
@@ -28,7 +28,7 @@ layout or from a model.
 | Temperature | -40 to 125 C | |
 | Gain at Vb = VDD, 1 MHz | 4.61 or more | slow_hot |
 | -3 dB bandwidth at gain 4 | 8.7 MHz or more | slow_hot |
-| Gain-1 peaking, step overshoot | 0.74 dB, 8.8 % at most | fast_hot, slow_cold |
+| Gain-1 peaking, step overshoot | 0.74 dB, 8.7 % at most | fast_hot, slow_cold |
 | THD at 200 mVpp, gain 2, 1.08 V | -34.0 dBc or better | slow_cold |
 | Supply current | 0.66 mA | typical |
 | Test-mode gain 2 | within -1.25 % and +0.02 % | every corner |
@@ -83,7 +83,7 @@ current density.
 The table below lists every row of the specification at the four sign-off
 corners (typical: tt, 1.20 V, 27 C; slow_cold: ss, 1.08 V, -40 C; slow_hot:
 ss, 1.08 V, 125 C, low resistors; fast_hot: ff, 1.32 V, 125 C). All figures
-are from the schematic, in the sign-off run of commit 0384dc5. Four rows are
+are from the schematic, in the sign-off run of commit fbd302a. Four rows are
 specified on the extracted layout; they are met on the schematic only, and
 the layout is not drawn yet.
 
@@ -93,15 +93,15 @@ the layout is not drawn yet.
 | Gain at Vb = VDD, 1 MHz (extracted) | >= 4.0 | 8.48 | 7.58 | 4.61 | 7.05 |
 | Bandwidth at gain 4, MHz (extracted) | >= 8 | 17.4 | 11.8 | 8.7 | 19.1 |
 | Peaking at gain 1, dB (extracted) | <= 1.2 | 0.63 | 0.51 | 0.30 | 0.74 |
-| Step overshoot at gain 1, % (extracted) | <= 16 | 7.5 | 8.8 | 6.4 | 8.2 |
+| Step overshoot at gain 1, % (extracted) | <= 16 | 7.3 | 8.7 | 6.2 | 8.0 |
 | Loop phase margin at gain 1, deg | reported | 81 | 75 | 72 | 81 |
 | Gain-2 setting, 40 mismatch samples, % | +/-5 | | -0.63 to +0.94 | | |
 | THD at 200 mVpp, gain 2, 1.08 V, dBc | <= -30 | -37.7 | -34.0 | -37.5 | -37.4 |
-| Detector reading, 0.2 / 0.35 / 0.5 Vpp, % | +/-10 | -1.7 / -1.6 / +0.2 | -1.9 / +0.1 / +2.1 | +1.5 / -2.7 / -1.8 | +1.1 / -3.5 / -2.7 |
+| Detector reading, 0.2 / 0.35 / 0.5 Vpp, % | +/-10 | -1.7 / -1.6 / +0.2 | -1.9 / +0.1 / +2.1 | +1.5 / -2.7 / -1.9 | +1.1 / -3.5 / -2.7 |
 | Supply current, mA | <= 0.9 | 0.66 | | | |
 | Mid-rail follower overshoot, % | <= 16 | 3.5 | 4.1 | 1.3 | 5.1 |
 | Balance servo overshoot, worst Vb, % | <= 16 | 0.7 | 0.8 | 0.0 | 0.1 |
-| Gain-2 error after a supply ramp, % | +/-5 | +0.32 | +0.03 | -0.11 | -0.74 |
+| Gain-2 error after a supply ramp, % | +/-5 | +0.31 | +0.03 | -0.12 | -0.76 |
 | Model against transistors, dB | +/-0.5 | not built | | | |
 | Serial port bench, reset test, slack, routing | | not built | | | |
 | Maximum gain, stretch | >= 4.7 | 8.48 | 7.58 | 4.61 (missed) | 7.05 |
@@ -115,12 +115,12 @@ output quiet (at most 0.05 mV of tone against 400 mV or more when the same
 payload is loaded).
 
 The supply current was also run at the other corners with `make bench
-BENCH=supply CORNER=...` on the same commit: 0.25 mA at slow_cold, 0.36 mA at
+BENCH=supply CORNER=...` on the same circuits: 0.25 mA at slow_cold, 0.36 mA at
 slow_hot and 1.11 mA at fast_hot, since the bias-free cores draw more as the
 devices get faster. The specification sets the limit at typical only.
 
 Each block's shortest benches were also run once outside CI, on the same
-commit, at the crossings ff 1.08 V 125 C, ff 1.32 V -40 C, sf and fs at
+circuits, at the crossings ff 1.08 V 125 C, ff 1.32 V -40 C, sf and fs at
 1.08 V -40 C, ss with low passives at -40 C and ff with high passives at
 125 C. Every row held there except gain-1 stability at two crossings, which
 stay open in signoff/pending: at ff, 1.32 V, -40 C the gain-1 response
@@ -128,9 +128,9 @@ peaks by 7.6 dB near 560 MHz, and at ss, 1.08 V, -40 C with low passives
 the peaking is 1.37 dB and the overshoot 21.6 %.
 
 The whole-circuit run (top_test, 200 us of transient with the serial port
-in Icarus) took 62 to 89 s a run at each corner, eight runs at a time on
-8 cores. The whole sign-off run took 3 min 14 s on 8 cores, of which the
-spec check was 193 s.
+in Icarus) took 67 to 101 s a run at each corner, eight runs at a time on
+8 cores. The whole of `.ci/run` took 3 min 18 s on 8 cores, of which the
+spec check was 196 s.
 
 ## 5. Use
 
@@ -143,12 +143,15 @@ Run the whole circuit in test mode at the typical corner:
 
     make top
 
-Run the tests (every sign-off configuration, then the pending list):
+Run the tests (the known-answer tests of `scripts/measure.py`, every
+sign-off configuration, then the pending list):
 
     make test
 
 `make bench BENCH=thd CORNER=slow_cold` runs one bench at one corner, and
-`make mc` runs the gain-2 setting over the 40 mismatch samples.
+`make mc` runs the gain-2 setting over the 40 mismatch samples. The
+benches top_test, thd, powerup and gain1_step write their waveforms into
+their run folders, and `scripts/measure.py` takes the figures from them.
 `scripts/compensation.py --corner slow_cold` prints the closed-loop pole
 pair of the amplifier at gain 1 from the expressions of Sotner et al.,
 section 5.
@@ -167,7 +170,7 @@ so the roots of the full model are used. The poles that the model leaves
 out (mirror 425 MHz, tap with Cff, TG1 at 2.6 GHz) cost 17 degrees at the
 87 MHz crossover that gm1/Cm predicts. The benches measured at slow_cold:
 62 MHz loop crossover with 75 degrees of margin (gain1_loop), 0.51 dB of
-peaking (gain1_ac) and 8.8 % overshoot (gain1_step).
+peaking (gain1_ac) and 8.7 % overshoot (gain1_step).
 
 ## 7. Documents
 
