@@ -7,7 +7,7 @@ CORNER  ?= typical
 JOBS    ?= $(shell nproc)
 PYTHON  ?= python3
 
-.PHONY: all build frames top bench mc unit test pending clean
+.PHONY: all build frames top bench mc sweep unit test pending clean
 
 all: build
 
@@ -36,6 +36,13 @@ bench: build
 # Gain-2 setting over the 40 fixed-seed mismatch samples
 mc: build
 	signoff sim $(CONFIG) gain2_mc --corner slow_cold --samples 40 -j $(JOBS) --out build/sim/gain2_mc
+
+# Gain and bandwidth against Vb at one corner, plotted to build/sweep
+sweep:
+	signoff sim $(CONFIG) gain_sweep --corner $(CORNER) --out build/sim/gain_sweep
+	@mkdir -p build/sweep
+	$(PYTHON) scripts/plot_gain.py build/sim/gain_sweep/spec/gain_sweep/$(CORNER) \
+	    --output build/sweep/gain_$(CORNER).png --title "forvel, schematic, $(CORNER)"
 
 # ---------------------------------------------------------------- tests
 # Known-answer tests of the waveform measurements

@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------
+# plot_gain.py   gain against frequency and Vb from a gain_sweep run
+# ------------------------------------------------------------------------
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Plot a gain_sweep run.")
+    parser.add_argument("folder", type=Path, help="run folder of the gain_sweep bench")
+    parser.add_argument("--output", type=Path, required=True)
+    parser.add_argument("--title", default="")
+    args = parser.parse_args()
+
+    log = (args.folder / "run.log").read_text()
+    summary = re.findall(r"vb (\S+) V: gain at 1 MHz (\S+), bandwidth (\S+) Hz", log)
+    files = sorted(args.folder.glob("gain_sweep_*.dat"), key=lambda path: int(path.stem.split("_")[-1]))
+    if not summary or len(summary) != len(files):
+        sys.exit(f"{args.folder}: {len(summary)} summary lines for {len(files)} sweep files")
+
+    figure, (response, control) = plt.subplots(1, 2, figsize=(9, 3.6))
+    for (vb, _, _), path in zip(summary, files):
+        table = numpy.loadtxt(path, ndmin=2)
+        response.semilogx(table[:, 0], 20 * numpy.log10(table[:, 1]), linewidth=1, label=f"{float(vb):.2f} V")
+    response.set_xlabel("frequency (Hz)")
+    response.set_ylabel("gain (dB)")
+    response.set_ylim(-10, 25)
+    response.grid(True, which="both", linewidth=0.3)
+    response.legend(fontsize=6, ncol=2, title="Vb", title_fontsize=7)
+
+    vb, gain, bandwidth = (numpy.array(column, dtype=float) for column in zip(*summary))
+    control.plot(vb, gain, "o-", markersize=3, label="gain at 1 MHz")
+    control.set_xlabel("Vb (V)")
+    control.set_ylabel("gain")
+    control.grid(True, linewidth=0.3)
+    other = control.twinx()
+    other.plot(vb, bandwidth / 1e6, "s--", color="tab:red", markersize=3)
+    other.set_ylabel("-3 dB bandwidth (MHz)", color="tab:red")
+    other.set_yscale("log")
+
+    figure.suptitle(args.title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(args.output, dpi=110)
+
+
+if __name__ == "__main__":
+    main()

@@ -119,6 +119,13 @@ BENCH=supply CORNER=...` on the same circuits: 0.25 mA at slow_cold, 0.36 mA at
 slow_hot and 1.11 mA at fast_hot, since the bias-free cores draw more as the
 devices get faster. The specification sets the limit at typical only.
 
+The gain against frequency and Vb at typical is plotted below. The figure
+was made by `make sweep CORNER=typical` (the gain_sweep bench and
+`scripts/plot_gain.py`, which needs matplotlib) on the circuits of commit
+fbd302a, from the schematic; Vb runs past the 1.2 V supply to 1.32 V.
+
+![Gain against frequency and Vb, schematic, typical](doc/gain_typical.png)
+
 Each block's shortest benches were also run once outside CI, on the same
 circuits, at the crossings ff 1.08 V 125 C, ff 1.32 V -40 C, sf and fs at
 1.08 V -40 C, ss with low passives at -40 C and ff with high passives at
@@ -149,7 +156,9 @@ sign-off configuration, then the pending list):
     make test
 
 `make bench BENCH=thd CORNER=slow_cold` runs one bench at one corner, and
-`make mc` runs the gain-2 setting over the 40 mismatch samples. The
+`make mc` runs the gain-2 setting over the 40 mismatch samples, and
+`make sweep CORNER=slow_hot` plots gain and bandwidth against Vb at one
+corner into build/sweep. The
 benches top_test, thd, powerup and gain1_step write their waveforms into
 their run folders, and `scripts/measure.py` takes the figures from them.
 `scripts/compensation.py --corner slow_cold` prints the closed-loop pole
