@@ -22,11 +22,15 @@ vsig   sig      0   0
 rsig   sig      in  50
 vtsig  tsig     0   0
 rtsig  tsig     tin 50
-vvb    vb       0   0
+vvb    vbs      0   0
+rvb    vbs      vb  1k
 vts    tin_sel  0   0
 vtsb   tin_selb 0   {vdd}
 vg2    gain2    0   0
 vg2b   gain2b   0   {vdd}
+vadet  atb_det  0   0
+varep  atb_rep  0   0
+varef  atb_vref 0   0
 
 *----------------------------------------------------------------
 * Loads
@@ -34,6 +38,8 @@ vg2b   gain2b   0   {vdd}
 cload  out      0   2p
 rload  out      mid 10k
 vmid   mid      0   {vdd/2}
+rmeter atb      0   1g
+cmeter atb      0   10p
 
 *----------------------------------------------------------------
 * DUT
@@ -46,6 +52,9 @@ xbal   vb vbp vhi vmid vlo vdd vss forvel_balance
 xinp   in  in_node  vref vss forvel_input
 xtin   tin tin_node vref vss forvel_input
 xdet   out vdet det rep vdd vss forvel_detector
+xtbdet  det  atb atb_det  vdd vss forvel_tgate
+xtbrep  rep  atb atb_rep  vdd vss forvel_tgate
+xtbvref vref atb atb_vref vdd vss forvel_tgate
 
 xtgin  in_node  g1 tin_selb vdd vss forvel_tgate
 xtgtin tin_node g1 tin_sel  vdd vss forvel_tgate
@@ -60,6 +69,7 @@ cwg2   g2   vss 5f
 cwout  out  vss 30f
 cwvref vref vss 20f
 cwvbp  vbp  vss 10f
+cwatb  atb  vss 20f
 
 *----------------------------------------------------------------
 * Probe

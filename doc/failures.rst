@@ -97,7 +97,12 @@ attempt made Rm an NMOS in triode with its gate on VDD, so that Rm would
 track 1/gm2 over process and temperature. At 4.5/0.5 um it held ff, 1.32 V,
 -40 C to 1.5 dB but gave 23 to 24 % overshoot at fs and ss at -40 C and
 12 % at typical; at 2.6/0.5 um the peaking at slow_cold rose to 2.1 dB. Rm
-was kept at 2.1 kOhm of rppd, and the case is open in signoff/pending.
+was kept at 2.1 kOhm of rppd. A fourth attempt widened the output inverter
+by 28 % (M5 9 um, M6 56 um) to raise the second pole. It lifted the margin
+at ss, 1.08 V, -40 C with low passives to 66 degrees (1.0 dB, 18 %
+overshoot) but raised the high-frequency loop further: 10.4 dB at ff,
+1.32 V, -40 C and 1.3 dB of peaking at typical near 300 MHz. The inverter
+was kept as it was, and the case is open in signoff/pending.
 
 10. Gain-1 margin at ss, 1.08 V, -40 C with low passives (open)
 ---------------------------------------------------------------

@@ -134,10 +134,23 @@ stay open in signoff/pending: at ff, 1.32 V, -40 C the gain-1 response
 peaks by 7.6 dB near 560 MHz, and at ss, 1.08 V, -40 C with low passives
 the peaking is 1.37 dB and the overshoot 21.6 %.
 
+The CI run of commit dcc845c (`.ci/run` on a fresh clone, 8 cores, eight
+ngspice runs at a time) gave the same figures and the times below. The
+whole of `.ci/run` took 2 min 50 s, of which the spec check was 168 s.
+
+| Bench | Runs | Longest run | Sum of run times |
+|---|---|---|---|
+| top_test | 16 | 77 s | 1145 s |
+| powerup | 4 | 16 s | 64 s |
+| thd | 4 | 11 s | 41 s |
+| gain2_mc | 40 | 1 s | 14 s |
+| balance_step | 4 | 4 s | 13 s |
+| gain1_step | 4 | 2 s | 8 s |
+| every other bench | 1 to 4 | 1 s | 4 s or less |
+
 The whole-circuit run (top_test, 200 us of transient with the serial port
-in Icarus) took 67 to 101 s a run at each corner, eight runs at a time on
-8 cores. The whole of `.ci/run` took 3 min 18 s on 8 cores, of which the
-spec check was 196 s.
+in Icarus) took 69 to 77 s at typical, 70 to 73 s at slow_cold, 64 to 76 s
+at slow_hot and 60 to 75 s at fast_hot, over its four runs at each corner.
 
 ## 5. Use
 
