@@ -106,7 +106,7 @@ def overshoot_pct(time, value, before, edge, settle):
 
 
 # ---------------------------------------------------------------- benches
-def top_test(folder, scale):
+def top_test(folder, scale=1.18):
     time, wave = read_wrdata(folder / "top_test.dat", ["out", "tin", "atb"])
     gain = harmonic(time, wave["out"], 1e6, 100e-6, 110e-6) / harmonic(time, wave["tin"], 1e6, 100e-6, 110e-6)
     amplitude = harmonic(time, wave["out"], 1e6, 189e-6, 199e-6)
@@ -132,20 +132,23 @@ def powerup(folder):
     return {"gain": gain, "gain_error_pct": 100 * (gain / 2 - 1)}
 
 
-def step(folder):
+def gain1_step(folder):
     time, wave = read_wrdata(folder / "gain1_step.dat", ["out"])
     return {"overshoot_pct": overshoot_pct(time, wave["out"], (50e-9, 95e-9), 100e-9, (340e-9, 460e-9))}
 
 
+BENCHES = {"top_test": top_test, "thd": thd, "powerup": powerup, "gain1_step": gain1_step}
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["top_test", "thd", "powerup", "gain1_step"])
+    parser.add_argument("bench", choices=BENCHES)
     parser.add_argument("--folder", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")))
     parser.add_argument("--scale", type=float, default=1.18, help="detector reading scale of the datasheet")
     args = parser.parse_args(arguments)
     try:
-        figures = {"top_test": lambda: top_test(args.folder, args.scale), "thd": lambda: thd(args.folder),
-                   "powerup": lambda: powerup(args.folder), "gain1_step": lambda: step(args.folder)}[args.bench]()
+        options = {"scale": args.scale} if args.bench == "top_test" else {}
+        figures = BENCHES[args.bench](args.folder, **options)
     except MeasureError as error:
         print(f"measure.py {args.bench}: {error}", file=sys.stderr)
         return 1

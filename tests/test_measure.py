@@ -128,7 +128,10 @@ class Files(unittest.TestCase):
         self.assertEqual(measure.main(["thd", "--folder", str(CASES / "garbled")]), 1)
 
     def test_wrong_columns_fail(self):
-        self.assertEqual(measure.main(["powerup", "--folder", str(CASES / "one_vector")]), 1)
+        time = uneven_time(50e-6, 25e-9)
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "powerup.dat", time, 0.6 + 0.1 * numpy.sin(2 * math.pi * 1e6 * time))
+            self.assertEqual(measure.main(["powerup", "--folder", folder]), 1)
 
 
 if __name__ == "__main__":
