@@ -11,12 +11,12 @@ Forvel gain1_step: small step response at gain 1 (Vb = 0)
 *----------------------------------------------------------------
 * Parameters
 *----------------------------------------------------------------
-.param step_v=0.05 t_step=100n
+.param step_v=0.05 t_step=100n t_edge=0.1n
 
 *----------------------------------------------------------------
 * Force
 *----------------------------------------------------------------
-vsig   sig  0  pwl(0 0 {t_step} 0 {t_step+2n} {step_v})
+vsig   sig  0  pwl(0 0 {t_step} 0 {t_step+t_edge} {step_v})
 vtsig  tsig 0  0
 vvb    vbs  0  0
 
@@ -29,7 +29,7 @@ vvb    vbs  0  0
 * percent over the window, so scripts/measure.py takes the level at the
 * peak from a straight line through two late windows.
 .control
-tran 0.2n 500n 0 0.2n
+tran 0.02n 500n 0 0.02n
 wrdata gain1_step.dat v(out)
 .endc
 

@@ -82,8 +82,8 @@ When the detector is switched onto the bus, the bus charge lifts it by about
 60 us later at slow_cold. The detector frame was moved from 120 us to 90 us,
 so the reading at 190 to 199 us comes 100 us after the switch.
 
-9. Gain-1 resonance at ff, 1.32 V, -40 C (open)
------------------------------------------------
+9. Gain-1 resonance at ff, 1.32 V, -40 C (closed, entry 12)
+-----------------------------------------------------------
 
 At this crossing the gain-1 response peaks by 7.6 dB near 560 MHz, and the
 loop crosses over at 395 MHz with 45 degrees of margin. The bias-free
@@ -102,17 +102,18 @@ by 28 % (M5 9 um, M6 56 um) to raise the second pole. It lifted the margin
 at ss, 1.08 V, -40 C with low passives to 66 degrees (1.0 dB, 18 %
 overshoot) but raised the high-frequency loop further: 10.4 dB at ff,
 1.32 V, -40 C and 1.3 dB of peaking at typical near 300 MHz. The inverter
-was kept as it was, and the case is open in signoff/pending.
+was kept as it was. The case was closed by a change of structure
+(entry 12).
 
-10. Gain-1 margin at ss, 1.08 V, -40 C with low passives (open)
----------------------------------------------------------------
+10. Gain-1 margin at ss, 1.08 V, -40 C with low passives (closed, entry 13)
+--------------------------------------------------------------------------
 
 With the passives at their low end, Cm and Rm fall by about 10 % and the
 margin at gain 1 drops from 75 to 62 degrees: 1.37 dB of peaking and 21.6 %
 overshoot, over the 1.2 dB and 16 % limits. A larger Cm would cure it but
 takes the gain-4 bandwidth at slow_hot below 8 MHz, and a shorter Rm (the
 attempts of entry 9) makes it worse (1.9 dB and 26 % at 1.6 kOhm). The
-case is open in signoff/pending.
+case was closed by the input pole of entry 13.
 
 11. Mid-rail follower current
 -----------------------------
@@ -123,3 +124,55 @@ first stage of the bias-free core has an intrinsic gain of only 20 to 27,
 so the closed-loop impedance can't fall much below 1/(A1 gm) of the
 inverter. The whole circuit still draws 0.66 mA at typical, under the
 0.9 mA limit.
+
+12. Transconductance spread of the bias-free core
+-------------------------------------------------
+
+The four value changes of entry 9 each moved the gain-1 failure to another
+corner, because one fixed Rm-Cm pair had to cover a gain-1 bandwidth from
+81 MHz at slow_hot to about 780 MHz at fast_cold. Above the Rm-Cm zero the
+loop gain flattens at about gm Rm, which exceeded 1 where the core was
+strongest: 9.4 dB of peaking at fast_cold in the first cut. M1 and M2 were
+given rppd source degeneration (1.6 kOhm each), so that their effective
+transconductance gm/(1 + (gm + gmb) Rs) saturates near 1/Rs at the fast
+corners while it drops by only a third at slow_hot. With Rs and Rm on the
+same material, gm_eff Rm is 0.52 at slow_hot and 0.90 at fast_cold
+(`scripts/compensation.py`). M1 and M2 were widened 1.5 times to keep
+their gm at the weak end. With the trial values (Rm 2.6 kOhm, Cm 0.55 pF,
+inverter 28 % wider) the gain-1 rows held at the five corners (0.45 dB and
+2.9 % at fast_cold), but the gain-4 bandwidth at slow_hot fell to
+8.38 MHz, which left the layout no room.
+
+13. Gain-4 bandwidth against gain-1 overshoot at the cold crossings
+-------------------------------------------------------------------
+
+Only Cm moved the gain-4 bandwidth at slow_hot: Rm from 2.1 to 3.1 kOhm
+changed it by 2 %, while Cm at 0.45 pF gave 9.53 MHz. But that Cm raised
+the gain-1 peaking at ss, 1.08 V, -40 C with low passives to 1.65 dB and
+the overshoot to 22.8 %. The attempts below were run at that crossing
+(schematic, `signoff sim` in scratch copies), each with Cm at 0.45 pF
+unless named:
+
+- inverter 1.5 and 1.8 times wider (output pole up): 1.45 and 1.40 dB,
+  21 %, and fast_cold peaking rose to 0.8 and 1.0 dB;
+- transmission gates twice as wide: 1.66 dB, 21 %;
+- Rm 3.1 kOhm with Rs 2.0 kOhm and M1, M2 1.2 times wider: 1.12 dB and
+  17.7 %, but 1.67 dB at fast_cold, where gm_eff Rm passed 1 again;
+- Rs 1.2 kOhm at Cm 0.55 pF: 2.56 dB at fast_cold, for the same reason;
+- M1 and M2 1.33 times wider at Cm 0.55 pF: 9.2 MHz but 16.5 % overshoot;
+- Cff 0.6 pF with a 20 um mirror: 1.03 dB and 16.6 %, and the gain-4
+  bandwidth fell to 8.7 MHz;
+- mirror 16 um instead of 32 um: 1.28 dB and 18.3 %, the only change that
+  cost no bandwidth.
+
+A loop-gain run at that crossing gave 66 degrees of margin with 12 %
+overshoot, so the loop itself was not the cause. The input reaches z
+through M1 at once, while the feedback passes the mirror, the tap and TG1,
+so the closed-loop response carries zeros near those poles (entry 2). A
+pole at the M1 gate (12 kOhm of rppd with 80 fF of cap_cmim, about
+170 MHz) cancels them. With it, the 16 um mirror and Cm at 0.41 pF, the
+crossing gives 0.71 dB and 11.7 % and slow_hot 9.89 MHz. A first try with
+3 kOhm and 0.3 pF removed the overshoot entirely (1.8 %) but divided the
+input by 3.6 % against the 8 pF coupling capacitor, which the gain-2
+setting can't afford, so the smaller capacitor was kept.
+

@@ -2,14 +2,17 @@
 # ------------------------------------------------------------------------
 # compensation.py   Rm-Cm choice from the second-order pole expressions
 # ------------------------------------------------------------------------
-"""Closed-loop pole frequency and Q of forvel_amp at gain 1.
+"""Closed-loop pole pair, Q and peaking of forvel_amp at one corner and gain.
 
 The small-signal values come from an ngspice operating point of the
-amplifier in its gain-1 loop at one corner. The pole pair follows Sotner
-et al., section 5: equations (6) and (7) without compensation, (14) and
-(15) with the Rm-Cm network, (19) for the zero. The poles that the paper
-leaves out (the M3/M4 mirror, the tap and TG1 with the M2 gate) are added
-as phase lag at the loop crossover.
+amplifier in its gain-1 loop at the corner, with the resistors and Cm
+measured at the same corner. The pole pair follows Sotner et al.,
+section 5: equations (6) and (7) without compensation, (14) and (15) with
+the Rm-Cm network, (19) for the zero. The transconductors are degenerated,
+so gm in those equations is gm/(1 + (gm + gmb) Rs). The poles that the
+paper leaves out (the M3/M4 mirror, the tap and TG1 with the M2 gate) are
+added as phase lag at the loop crossover, and the closed-loop zeros of the
+input path are not modelled at all.
 """
 
 import argparse
@@ -30,7 +33,12 @@ CORNERS = {
     "slow_cold": ("ss", 1.08, -40, "wcs", "wcs"),
     "slow_hot":  ("ss", 1.08, 125, "bcs", "wcs"),
     "fast_hot":  ("ff", 1.32, 125, "bcs", "bcs"),
+    "fast_cold": ("ff", 1.32, -40, "wcs", "wcs"),
 }
+
+# The two ends that the compensation is held to: the gain-4 bandwidth where
+# the core is weakest, and gain-1 stability where it is strongest.
+CASES = (("slow_hot", 4.0), ("fast_cold", 1.0))
 
 # ---------------------------------------------------------------- circuit values
 R1       = 10e3       # attenuator resistor
@@ -38,11 +46,12 @@ R_LOAD   = 10e3       # specified load
 C_LOAD   = 2e-12
 C_WIRE   = 30e-15     # estimated wire load on out
 C_FF     = 0.4e-12    # forvel_atten
-R_M      = 2.15e3     # forvel_amp, rppd 1 x 8 um
-C_M      = 22e-6 ** 2 * 1.5e-3   # forvel_amp, cap_cmim 22 x 22 um
+RM_LENGTH = "10u"     # forvel_amp, rppd 1 um wide
+RS_LENGTH = "6u"
+CM_SIDE   = "16.5u"   # forvel_amp, cap_cmim
 
 DEVICES = {"xm1": "n", "xm2": "n", "xm3": "p", "xm4": "p", "xm5": "n", "xm6": "p"}
-QUANTITIES = ("gm", "gds", "cgg", "ids")
+QUANTITIES = ("gm", "gmb", "gds", "cgg", "ids")
 
 
 def deck(corner):
@@ -60,14 +69,23 @@ def deck(corner):
         "xamp vdd 0 vref tap out forvel_amp",
         "rload out vref 10k",
         "xr1 out tap 0 rppd w=1u l=38.2u b=0",
+        "vrm rm 0 0.1",
+        f"xrm rm 0 0 rppd w=1u l={RM_LENGTH} b=0",
+        "vrs rs 0 0.1",
+        f"xrs rs 0 0 rppd w=1u l={RS_LENGTH} b=0",
+        "vcm cm 0 dc 0 ac 1",
+        f"xcm cm 0 cap_cmim w={CM_SIDE} l={CM_SIDE}",
         ".control",
         "op",
+        "let r_m = -0.1/i(vrm)",
+        "let r_s = -0.1/i(vrs)",
+        "print r_m r_s",
     ]
     for device, kind in DEVICES.items():
         for quantity in QUANTITIES:
             lines.append(f"let {device}_{quantity} = @n.xamp.{device}.nsg13_lv_{kind}mos[{quantity}]")
             lines.append(f"print {device}_{quantity}")
-    lines += [".endc", ".end"]
+    lines += ["ac lin 1 1e6 1e6", "let c_m = abs(i(vcm))/(2*pi*1e6)", "print c_m", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -78,20 +96,33 @@ def operating_point(corner):
         Path(folder, "op.sp").write_text(deck(corner))
         run = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
                              env=os.environ | {"SPICE_USERINIT_DIR": folder})
-    values = {name: float(value) for name, value in re.findall(r"(?m)^(xm\d_\w+) = (\S+)", run.stdout)}
-    if run.returncode or len(values) != len(DEVICES) * len(QUANTITIES):
-        sys.exit(f"ngspice gave {len(values)} of {len(DEVICES) * len(QUANTITIES)} values:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    values = {name: float(value) for name, value in re.findall(r"(?m)^(xm\d_\w+|r_m|r_s|c_m) = (\S+)", run.stdout)}
+    expected = len(DEVICES) * len(QUANTITIES) + 3
+    if run.returncode or len(values) != expected:
+        sys.exit(f"ngspice gave {len(values)} of {expected} values:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
     return values
+
+
+def effective_gm(op, device):
+    """Transconductance of a degenerated device, seen from its gate."""
+    gm, gmb = op[f"{device}_gm"], op[f"{device}_gmb"]
+    return gm / (1 + (gm + gmb) * op["r_s"])
+
+
+def peaking_db(q):
+    """Peaking of a two-pole low-pass response with the given Q."""
+    return 20 * math.log10(q / math.sqrt(1 - 1 / (4 * q * q))) if q > 1 / math.sqrt(2) else 0.0
 
 
 def poles(op, gain=1.0):
     eg = 1 / gain
-    gm2 = op["xm2_gm"]
-    r_k = 1 / (op["xm1_gds"] + op["xm3_gds"])
+    R_M, C_M = op["r_m"], op["c_m"]
+    gm2 = effective_gm(op, "xm2")
+    r_k = 1 / (op["xm1_gds"] / (1 + (op["xm1_gm"] + op["xm1_gmb"]) * op["r_s"]) + op["xm3_gds"])
     c_k = op["xm5_cgg"] + op["xm6_cgg"] + 10e-15
     r_o = 1 / (op["xm5_gds"] + op["xm6_gds"])
     a = (op["xm5_gm"] + op["xm6_gm"]) * r_o
-    r_l = 1 / (1 / R_LOAD + 1 / (R1 / eg))
+    r_l = 1 / (1 / R_LOAD + (1 - eg) / R1)
     c_l = C_LOAD + C_WIRE + C_FF
 
     # (6), (7): no compensation
@@ -141,21 +172,27 @@ def extra_poles(op, crossover):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="slow_cold", choices=CORNERS)
+    parser.add_argument("--corner", choices=CORNERS, help="one corner instead of the two design ends")
+    parser.add_argument("--gain", type=float, default=1.0, help="closed-loop gain with --corner")
     args = parser.parse_args()
 
-    op = operating_point(args.corner)
-    pair = poles(op)
-    crossover = op["xm1_gm"] / (2 * math.pi * C_M)
-    extra = extra_poles(op, crossover)
-    print(f"corner {args.corner}, gain 1, Rm {R_M / 1e3:.2f} kOhm, Cm {C_M * 1e12:.3f} pF")
-    print(f"  inverter gain A {pair['A']:.1f}, Ro {pair['Ro'] / 1e3:.2f} kOhm, A Rm / Ro {pair['A'] * R_M / pair['Ro']:.1f}")
-    print(f"  without Rm-Cm: pole pair {pair['f_plain'] / 1e6:.0f} MHz, Q {pair['q_plain']:.2f}")
-    print(f"  with Rm-Cm, (14) and (15): pole pair {pair['f_comp'] / 1e6:.0f} MHz, Q {pair['q_comp']:.2f}")
-    print(f"  with Rm-Cm, roots of (8):  " + ", ".join(f"{abs(root) / 2e6 / math.pi:.0f} MHz" + (f" (Q {abs(root) / -2 / root.real:.2f})" if root.imag > 0 else "")
-          for root in pair["roots"] if root.imag >= 0) + f", zero {pair['f_zero'] / 1e6:.0f} MHz")
-    print(f"  left out: mirror {extra['f_mirror'] / 1e6:.0f} MHz, tap {extra['f_tap'] / 1e6:.0f} MHz, "
-          f"TG1 {extra['f_switch'] / 1e6:.0f} MHz, lag at the {crossover / 1e6:.0f} MHz crossover {extra['lag_deg']:.0f} deg")
+    for corner, gain in ((args.corner, args.gain),) if args.corner else CASES:
+        op = operating_point(corner)
+        pair = poles(op, gain)
+        gm1 = effective_gm(op, "xm1")
+        crossover = gm1 / (2 * math.pi * op["c_m"]) / gain
+        extra = extra_poles(op, crossover)
+        print(f"corner {corner}, gain {gain:g}, Rm {op['r_m'] / 1e3:.2f} kOhm, Rs {op['r_s'] / 1e3:.2f} kOhm, Cm {op['c_m'] * 1e12:.3f} pF")
+        print(f"  gm1 {op['xm1_gm'] * 1e3:.3f} mS, degenerated {gm1 * 1e3:.3f} mS, gm_eff Rm {gm1 * op['r_m']:.2f}")
+        print(f"  inverter gain A {pair['A']:.1f}, Ro {pair['Ro'] / 1e3:.2f} kOhm, A Rm / Ro {pair['A'] * op['r_m'] / pair['Ro']:.1f}")
+        print(f"  without Rm-Cm: pole pair {pair['f_plain'] / 1e6:.0f} MHz, Q {pair['q_plain']:.2f}")
+        print(f"  with Rm-Cm, (14) and (15): pole pair {pair['f_comp'] / 1e6:.0f} MHz, Q {pair['q_comp']:.2f}, "
+              f"peaking {peaking_db(pair['q_comp']):.2f} dB")
+        print(f"  with Rm-Cm, roots of (8):  " + ", ".join(f"{abs(root) / 2e6 / math.pi:.0f} MHz" + (f" (Q {abs(root) / -2 / root.real:.2f})" if root.imag > 0 else "")
+              for root in pair["roots"] if root.imag >= 0) + f", zero {pair['f_zero'] / 1e6:.0f} MHz, "
+              f"peaking {peaking_db(pair['q_full']):.2f} dB")
+        print(f"  left out: mirror {extra['f_mirror'] / 1e6:.0f} MHz, tap {extra['f_tap'] / 1e6:.0f} MHz, "
+              f"TG1 {extra['f_switch'] / 1e6:.0f} MHz, lag at the {crossover / 1e6:.0f} MHz crossover {extra['lag_deg']:.0f} deg")
 
 
 if __name__ == "__main__":
