@@ -64,9 +64,12 @@ xgain  tap1 vref vb vbp vdd vss forvel_gain
 xgain2 out tap2 vref vss forvel_gain2
 xtg1   tap1 g2_fb gain2b vdd vss forvel_tgate
 xtg2   tap2 g2_fb gain2  vdd vss forvel_tgate
+* Wiring loads of the drawn core, from its extraction (z and mir lie inside
+* forvel_amp and carry none here, so this margin is a schematic figure).
 cwg1   g1   vss 5f
-cwg2   g2   vss 5f
-cwout  out  vss 30f
+cwg2   g2   vss 6f
+cwtap1 tap1 vss 12f
+cwout  out  vss 27f
 cwvref vref vss 20f
 cwvbp  vbp  vss 10f
 cwatb  atb  vss 20f

@@ -34,13 +34,7 @@ xm5  out  z   vss vss sg13_lv_nmos w=9u  l=0.5u      as=2.7p ad=2.7p ps=18.6u pd
 xm6  out  z   vdd vdd sg13_lv_pmos w=56u l=0.3u ng=4 as=9.5p ad=7.6p ps=62u   pd=50u   $ trip point near mid-rail with M5, 0.3 um has the lowest |Vt| at slow_cold
 
 * compensation
-xrm  z    zc  vss rppd     w=1u    l=10u   b=0 $ 2.6 kOhm, below Rs/gm_eff bound and A Rm / Ro above 1
+xrm  z    zc  vss rppd     w=1u    l=10u   b=0 $ 2.6 kOhm, gm_eff Rm from 0.5 to 0.9 over the corners
 xcm  zc   out     cap_cmim w=16.5u l=16.5u     $ 0.41 pF, sets the gain-4 bandwidth at slow_hot
-
-* wires
-cwz   z   vss 10f
-cwm   mir vss 5f
-cwzc  zc  vss 5f
-cwo   out vss 20f
 
 .ends forvel_amp

@@ -22,9 +22,4 @@ xgain2 out tap2 vref vss forvel_gain2
 xtg1   tap1 g2 gain2b vdd vss forvel_tgate
 xtg2   tap2 g2 gain2  vdd vss forvel_tgate
 
-* wires
-cwg1   g1   vss 5f
-cwg2   g2   vss 5f
-cwout  out  vss 30f
-
 .ends forvel_core

@@ -16,7 +16,4 @@ xb2 b1   b2   vss rppd w=1u l=19u b=0
 xb3 b2   b3   vss rppd w=1u l=19u b=0
 xb4 b3   vref vss rppd w=1u l=19u b=0
 
-* wires
-cwt tap vss 5f
-
 .ends forvel_gain2

@@ -12,9 +12,4 @@ xp a enb b vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.7u pd=8.7u $ twic
 xin enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u $ minimum, it only drives two gates
 xip enb en vdd vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
-* wires
-cwa   a   vss 3f
-cwb   b   vss 3f
-cwen  enb vss 2f
-
 .ends forvel_tgate

@@ -120,9 +120,13 @@ def top_test(folder, scale=1.18):
             "wrong_key_out_mv": 1e3 * harmonic(time, wave["out"], 1e6, 1.95e-6, 2.95e-6)}
 
 
-def thd(folder):
-    time, wave = read_wrdata(folder / "thd.dat", ["out"])
-    return {"vout_pp": 2 * harmonic(time, wave["out"], 1e6, 4e-6, 9e-6),
+def thd(folder, vout_pp=0.2, tolerance=0.05):
+    time, wave = read_wrdata(folder / "thd.dat", ["out", "in"])
+    level = 2 * harmonic(time, wave["out"], 1e6, 4e-6, 9e-6)
+    if abs(level / vout_pp - 1) > tolerance:
+        raise MeasureError(f"output level {level:.4g} Vpp is more than {100 * tolerance:g}% off the requested {vout_pp:g} Vpp")
+    return {"vout_pp": level,
+            "gain": level / (2 * harmonic(time, wave["in"], 1e6, 4e-6, 9e-6)),
             "thd_dbc": thd_dbc(time, wave["out"], 1e6, 4e-6, 9e-6)}
 
 
@@ -137,7 +141,35 @@ def gain1_step(folder):
     return {"overshoot_pct": overshoot_pct(time, wave["out"], (50e-9, 95e-9), 100e-9, (340e-9, 460e-9))}
 
 
-BENCHES = {"top_test": top_test, "thd": thd, "powerup": powerup, "gain1_step": gain1_step}
+def peaking_db(frequency, gain, reference=1e6):
+    """Largest gain over the gain at the reference frequency, in dB."""
+    if not frequency[0] <= reference <= frequency[-1]:
+        raise MeasureError(f"the sweep {frequency[0]:g} to {frequency[-1]:g} Hz misses {reference:g} Hz")
+    at_reference = numpy.interp(math.log(reference), numpy.log(frequency), gain)
+    if at_reference <= 0:
+        raise MeasureError("no gain at the reference frequency")
+    return 20 * math.log10(gain.max() / at_reference)
+
+
+def stability_sweep(folder):
+    """Worst peaking and step overshoot over the settings of the sweep."""
+    settings = sorted(int(path.stem.rsplit("_", 1)[1]) for path in folder.glob("stability_ac_*.dat"))
+    if len(settings) < 2 or settings != list(range(len(settings))):
+        raise MeasureError(f"{folder} holds AC files for settings {settings}, not 0 to N")
+    peaking, overshoot = [], []
+    for index in settings:
+        frequency, wave = read_wrdata(folder / f"stability_ac_{index}.dat", ["gain"])
+        peaking.append(peaking_db(frequency, wave["gain"]))
+        time, wave = read_wrdata(folder / f"stability_step_{index}.dat", ["out"])
+        overshoot.append(overshoot_pct(time, wave["out"], (50e-9, 95e-9), 100e-9, (250e-9, 390e-9)))
+        print(f"setting {index}: peaking {peaking[-1]:.2f} dB, overshoot {overshoot[-1]:.1f} %")
+    return {"settings": len(settings),
+            "worst_peaking_db": max(peaking), "worst_peaking_setting": int(numpy.argmax(peaking)),
+            "worst_overshoot_pct": max(overshoot), "worst_overshoot_setting": int(numpy.argmax(overshoot))}
+
+
+BENCHES = {"top_test": top_test, "thd": thd, "powerup": powerup, "gain1_step": gain1_step,
+           "stability_sweep": stability_sweep}
 
 
 def main(arguments=None):
@@ -145,9 +177,11 @@ def main(arguments=None):
     parser.add_argument("bench", choices=BENCHES)
     parser.add_argument("--folder", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")))
     parser.add_argument("--scale", type=float, default=1.18, help="detector reading scale of the datasheet")
+    parser.add_argument("--vout-pp", type=float, default=float(os.environ.get("SIGNOFF_VOUT_PP", 0.2)),
+                        help="requested output level of the thd bench in Vpp, its deck's default unless signoff sets it")
     args = parser.parse_args(arguments)
     try:
-        options = {"scale": args.scale} if args.bench == "top_test" else {}
+        options = {"top_test": {"scale": args.scale}, "thd": {"vout_pp": args.vout_pp}}.get(args.bench, {})
         figures = BENCHES[args.bench](args.folder, **options)
     except MeasureError as error:
         print(f"measure.py {args.bench}: {error}", file=sys.stderr)

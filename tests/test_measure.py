@@ -3,10 +3,12 @@
 # ------------------------------------------------------------------------
 
 import math
+import os
 import sys
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 import numpy
 
@@ -71,6 +73,75 @@ class Distortion(unittest.TestCase):
         self.assertAlmostEqual(large - small, 20 * math.log10(2), delta=0.05)
 
 
+class LevelAndGain(unittest.TestCase):
+
+    def measured(self, out, tin, vout_pp):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "thd.dat", self.time, out, tin)
+            return measure.thd(Path(folder), vout_pp)
+
+    def setUp(self):
+        self.time = uneven_time(9.5e-6, 1e-9)
+        self.phase = 2 * math.pi * 1e6 * self.time
+
+    def test_fundamental_with_third_harmonic(self):
+        out = 0.54 + 0.25 * numpy.sin(self.phase + 0.2) + 0.005 * numpy.sin(3 * self.phase)
+        tin = 0.06 * numpy.sin(self.phase)
+        figures = self.measured(out, tin, 0.5)
+        self.assertAlmostEqual(figures["vout_pp"], 0.5, delta=1e-3)
+        self.assertAlmostEqual(figures["gain"], 0.25 / 0.06, delta=5e-3)
+        self.assertAlmostEqual(figures["thd_dbc"], 20 * math.log10(0.005 / 0.25), delta=0.1)
+
+    def test_clipped_sine(self):
+        """A sine of 0.3 V peak clipped at 0.2 V, against an FFT of the same shape on an even grid."""
+        out = 0.54 + numpy.clip(0.3 * numpy.sin(self.phase), -0.2, 0.2)
+        grid = numpy.arange(4096) / 4096
+        spectrum = numpy.abs(numpy.fft.rfft(numpy.clip(0.3 * numpy.sin(2 * math.pi * grid), -0.2, 0.2))) * 2 / 4096
+        expected = 10 * math.log10(numpy.sum(spectrum[2:10] ** 2)) - 20 * math.log10(spectrum[1])
+        figures = self.measured(out, 0.1 * numpy.sin(self.phase), 2 * spectrum[1])
+        self.assertAlmostEqual(figures["thd_dbc"], expected, delta=0.1)
+        self.assertAlmostEqual(figures["gain"], spectrum[1] / 0.1, delta=2e-3)
+        self.assertLess(figures["thd_dbc"], -15)
+        self.assertGreater(figures["thd_dbc"], -25)
+
+    def test_level_off_by_more_than_5_percent_fails(self):
+        out = 0.54 + 0.1 * numpy.sin(self.phase)
+        tin = 0.05 * numpy.sin(self.phase)
+        self.assertAlmostEqual(self.measured(out, tin, 0.2 * 1.04)["vout_pp"], 0.2, delta=1e-3)
+        with self.assertRaises(measure.MeasureError):
+            self.measured(out, tin, 0.2 * 1.06)
+        with self.assertRaises(measure.MeasureError):
+            self.measured(out, tin, 0.5)
+
+    def test_requested_level_from_signoff(self):
+        out = 0.54 + 0.25 * numpy.sin(self.phase)
+        tin = 0.125 * numpy.sin(self.phase)
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "thd.dat", self.time, out, tin)
+            with mock.patch.dict(os.environ, {"SIGNOFF_VOUT_PP": "0.5"}):
+                self.assertEqual(measure.main(["thd", "--folder", folder]), 0)
+            with mock.patch.dict(os.environ, {"SIGNOFF_VOUT_PP": "0.2"}):
+                self.assertEqual(measure.main(["thd", "--folder", folder]), 1)
+            with mock.patch.dict(os.environ):
+                os.environ.pop("SIGNOFF_VOUT_PP", None)
+                self.assertEqual(measure.main(["thd", "--folder", folder]), 1)
+
+    def test_output_only_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "thd.dat", self.time, 0.54 + 0.1 * numpy.sin(self.phase))
+            self.assertEqual(measure.main(["thd", "--folder", folder, "--vout-pp", "0.2"]), 1)
+
+    def test_truncated_last_row_fails(self):
+        out = 0.54 + 0.1 * numpy.sin(self.phase)
+        tin = 0.05 * numpy.sin(self.phase)
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "thd.dat", self.time, out, tin)
+            path = Path(folder) / "thd.dat"
+            text = path.read_text()
+            path.write_text(text[:len(text) - 40])
+            self.assertEqual(measure.main(["thd", "--folder", folder, "--vout-pp", "0.2"]), 1)
+
+
 class Step(unittest.TestCase):
 
     def response(self, height, overshoot, droop):
@@ -132,6 +203,57 @@ class Files(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             write(folder, "powerup.dat", time, 0.6 + 0.1 * numpy.sin(2 * math.pi * 1e6 * time))
             self.assertEqual(measure.main(["powerup", "--folder", folder]), 1)
+
+
+class Sweep(unittest.TestCase):
+
+    @staticmethod
+    def two_pole(q, f0=100e6):
+        frequency = numpy.logspace(5, math.log10(2e9), 400)
+        x = frequency / f0
+        return frequency, 1 / numpy.sqrt((1 - x ** 2) ** 2 + (x / q) ** 2)
+
+    def test_two_pole_peaking(self):
+        for q in (0.9, 1.5, 3.0):
+            expected = 20 * math.log10(q / math.sqrt(1 - 1 / (4 * q * q)))
+            self.assertAlmostEqual(measure.peaking_db(*self.two_pole(q)), expected, delta=0.02)
+        self.assertAlmostEqual(measure.peaking_db(*self.two_pole(0.5)), 0, delta=0.01)
+
+    def test_reference_outside_sweep_fails(self):
+        frequency, gain = self.two_pole(1.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.peaking_db(frequency[frequency > 2e6], gain[frequency > 2e6])
+
+    def write_settings(self, folder, qs, overshoots):
+        step = Step()
+        for index, (q, overshoot) in enumerate(zip(qs, overshoots)):
+            frequency, gain = self.two_pole(q)
+            write(folder, f"stability_ac_{index}.dat", frequency, gain)
+            time, wave = step.response(0.1, overshoot, 0.0)
+            write(folder, f"stability_step_{index}.dat", time[time <= 400e-9], wave[time <= 400e-9])
+
+    def test_worst_setting_in_both_orders(self):
+        for qs, overshoots, worst in (((0.5, 2.0, 0.7), (0.02, 0.05, 0.2), (1, 2)),
+                                      ((2.0, 0.7, 0.5), (0.2, 0.05, 0.02), (0, 0))):
+            with tempfile.TemporaryDirectory() as folder:
+                self.write_settings(folder, qs, overshoots)
+                figures = measure.stability_sweep(Path(folder))
+            self.assertEqual(figures["settings"], 3)
+            self.assertEqual(figures["worst_peaking_setting"], worst[0])
+            self.assertEqual(figures["worst_overshoot_setting"], worst[1])
+            self.assertAlmostEqual(figures["worst_peaking_db"], measure.peaking_db(*self.two_pole(2.0)), delta=1e-9)
+
+    def test_missing_step_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_settings(folder, (0.5, 1.0), (0.05, 0.05))
+            Path(folder, "stability_step_1.dat").unlink()
+            self.assertEqual(measure.main(["stability_sweep", "--folder", folder]), 1)
+
+    def test_gap_in_settings_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_settings(folder, (0.5, 1.0, 1.2), (0.05, 0.05, 0.05))
+            Path(folder, "stability_ac_1.dat").unlink()
+            self.assertEqual(measure.main(["stability_sweep", "--folder", folder]), 1)
 
 
 if __name__ == "__main__":
