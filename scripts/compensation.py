@@ -12,7 +12,8 @@ the Rm-Cm network, (19) for the zero. The transconductors are degenerated,
 so gm in those equations is gm/(1 + (gm + gmb) Rs). The poles that the
 paper leaves out (the M3/M4 mirror, the tap and TG1 with the M2 gate) are
 added as phase lag at the loop crossover, and the closed-loop zeros of the
-input path are not modelled at all.
+input path are not modelled at all. Nor are Cff and the input pole in
+(8), whose pair at fast_cold (near 600 MHz, Q 1.2) the benches do not show.
 """
 
 import argparse
@@ -64,6 +65,7 @@ def deck(corner):
         f".lib {models}/cornerCAP.lib cap_{cap}",
         f".temp {temp}",
         f".include {ROOT}/circuits/forvel_amp.spice",
+        f".include {ROOT}/circuits/forvel_tgate.spice",
         f"vdd vdd 0 {vdd}",
         f"vref vref 0 {vdd / 2}",
         "xamp vdd 0 vref tap out forvel_amp",
@@ -75,11 +77,15 @@ def deck(corner):
         f"xrs rs 0 0 rppd w=1u l={RS_LENGTH} b=0",
         "vcm cm 0 dc 0 ac 1",
         f"xcm cm 0 cap_cmim w={CM_SIDE} l={CM_SIDE}",
+        f"vta ta 0 {vdd / 2}",
+        f"vtb tb 0 {vdd / 2 - 1e-3}",
+        "xtg ta tb vdd vdd 0 forvel_tgate",
         ".control",
         "op",
         "let r_m = -0.1/i(vrm)",
         "let r_s = -0.1/i(vrs)",
-        "print r_m r_s",
+        "let r_tg = 1e-3/i(vtb)",
+        "print r_m r_s r_tg",
     ]
     for device, kind in DEVICES.items():
         for quantity in QUANTITIES:
@@ -96,8 +102,8 @@ def operating_point(corner):
         Path(folder, "op.sp").write_text(deck(corner))
         run = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
                              env=os.environ | {"SPICE_USERINIT_DIR": folder})
-    values = {name: float(value) for name, value in re.findall(r"(?m)^(xm\d_\w+|r_m|r_s|c_m) = (\S+)", run.stdout)}
-    expected = len(DEVICES) * len(QUANTITIES) + 3
+    values = {name: float(value) for name, value in re.findall(r"(?m)^(xm\d_\w+|r_m|r_s|r_tg|c_m) = (\S+)", run.stdout)}
+    expected = len(DEVICES) * len(QUANTITIES) + 4
     if run.returncode or len(values) != expected:
         sys.exit(f"ngspice gave {len(values)} of {expected} values:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
     return values
@@ -133,7 +139,9 @@ def poles(op, gain=1.0):
     # (14), (15): with Rm and Cm
     sum_c = c_l * c_k + c_l * C_M + c_k * C_M
     comp_w = math.sqrt(gm2 * eg * a / (r_o * sum_c))
-    comp_q = math.sqrt(gm2 * eg * a * r_l * r_o * sum_c) / (
+    # The printed (15) lacks one R_l in the numerator; this is the form that
+    # follows from (13).
+    comp_q = math.sqrt(gm2 * eg * a * r_l * r_l * r_o * sum_c) / (
         r_l * C_M + r_o * c_k + r_o * C_M + r_l * c_k + a * r_l * C_M + gm2 * eg * r_l * r_o * C_M)
 
     # (8) to (12): the full third-order model, whose roots are taken as they are
@@ -163,7 +171,7 @@ def extra_poles(op, crossover):
     mirror = op["xm4_gm"] / (2 * math.pi * (op["xm3_cgg"] + op["xm4_cgg"] + 20e-15))
     c_gate = op["xm2_cgg"] + 15e-15
     tap = 1 / (2 * math.pi * R1 * (C_FF + 60e-15 + c_gate))
-    switch = 1 / (2 * math.pi * 2.5e3 * c_gate)
+    switch = 1 / (2 * math.pi * op["r_tg"] * c_gate)
     lag = sum(math.degrees(math.atan(crossover / pole)) for pole in (mirror, switch))
     # Cff makes the tap pole a doublet: its lag is the pole's less the zero's.
     lag += math.degrees(math.atan(crossover / tap) - math.atan(crossover * 2 * math.pi * R1 * C_FF))
