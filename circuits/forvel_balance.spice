@@ -5,13 +5,14 @@
 .subckt forvel_balance vb vbp vhi vmid vlo vdd vss
 
 * The replicas are full copies of forvel_gain, not narrower cells, and must be
-* changed with it. The NMOS threshold moves about 11 mV between 2.8u and 5u
-* fingers at slow_cold, which a scaled replica would carry into the balance
-* near gain 2.
+* changed with it, fingers included: the drawn element has two NMOS and four
+* PMOS fingers. The NMOS threshold moves about 11 mV between 2.8u and 5u
+* fingers at slow_cold, which a replica with other fingers would carry into
+* the balance near gain 2.
 
 * replicas
-xrn vhi vb  mid vmid sg13_lv_nmos w=6.4u l=2u ng=1 as=2.2p ad=2.2p ps=13.6u pd=13.6u $ copy of the element NMOS
-xrp mid vbp vlo vmid sg13_lv_pmos w=36u  l=2u ng=2 as=8.1p ad=6.1p ps=40u   pd=20u   $ copy of the element PMOS
+xrn vhi vb  mid vmid sg13_lv_nmos w=6.4u l=2u ng=2 as=2.2p ad=2.2p ps=13.6u pd=13.6u $ copy of the element NMOS
+xrp mid vbp vlo vmid sg13_lv_pmos w=36u  l=2u ng=4 as=8.1p ad=6.1p ps=40u   pd=20u   $ copy of the element PMOS
 
 * servo, midpoint on the inverting input
 * The mirror is about twenty-five times the follower's in area, so that

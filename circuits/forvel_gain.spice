@@ -5,9 +5,9 @@
 .subckt forvel_gain tap vref vb vbp vdd vss
 
 * NMOS in its isolated p-well, body on vref
-xn tap vb  vref vref sg13_lv_nmos w=6.4u l=2u as=2.2p ad=2.2p ps=13.6u pd=13.6u $ gain 4.4 at slow_hot with the PMOS, 2 um for linearity at gain 2
+xn tap vb  vref vref sg13_lv_nmos w=6.4u l=2u ng=2 as=2.2p ad=2.2p ps=13.6u pd=13.6u $ gain 4.4 at slow_hot with the PMOS, 2 um for linearity at gain 2; two fingers as drawn
 
 * PMOS in an n-well on vref
-xp tap vbp vref vref sg13_lv_pmos w=36u  l=2u ng=2 as=8.1p ad=6.1p ps=40u pd=20u $ matches the NMOS conductance at -40 C with vbp near vss
+xp tap vbp vref vref sg13_lv_pmos w=36u  l=2u ng=4 as=8.1p ad=6.1p ps=40u pd=20u $ matches the NMOS conductance at -40 C with vbp near vss; four fingers as drawn
 
 .ends forvel_gain

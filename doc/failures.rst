@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure met while the first cut was built is kept here with its cause
-and fix. Figures are from schematic simulations at the corner named.
+Each design failure met is kept here with its cause and fix. Figures are
+from schematic simulations at the corner named, unless the entry says that
+they come from the extracted core.
 
 1. Gain-1 setting 5 % high
 --------------------------
@@ -176,3 +177,59 @@ crossing gives 0.71 dB and 11.7 % and slow_hot 9.89 MHz. A first try with
 input by 3.6 % against the 8 pF coupling capacitor, which the gain-2
 setting can't afford, so the smaller capacitor was kept.
 
+
+14. Balance servo replicas with other fingers than the drawn element
+--------------------------------------------------------------------
+
+The first sign-off run with the extracted core (`.ci/run` on e03eb40)
+gave -30.5 dBc of THD at gain 2 at slow_cold, against -34.9 dBc on the
+schematic, and 9 of the 20 mismatch samples over -30 dBc. The layout
+draws the element NMOS as two fingers of 3.2 um and the PMOS as four of
+9 um, while the schematic element and the servo's replicas were one NMOS
+finger of 6.4 um and two PMOS fingers of 18 um. The NMOS threshold moves
+with finger width, so the extracted element no longer matched its
+replicas, and the servo balanced the wrong pair: the element carried an
+HD2 term of its own. The element and both replicas now have the drawn
+fingers (ng=2 and ng=4). The extracted THD at slow_cold is back to
+-34.4 dBc (`signoff sim signoff/forvel.toml thd`), and the maximum gain at
+slow_hot moved from 4.71 to 4.62, under the 4.7 stretch figure.
+
+15. THD at gain 2 under mismatch at slow_cold (open)
+----------------------------------------------------
+
+With the fix of entry 14, 1 of the 20 fixed-seed samples of the
+thd_mismatch row still reads -28.6 dBc on the extracted core (worst of
+20, sigma 2.1 dB, nominal -34.4 dBc). A schematic run of 40 samples that
+also saved vref, vmid, tap1, vbp and Vb showed why: HD3 stays at
+-35.5 dBc in every sample, set by the element near threshold, while HD2
+runs from -49 to -30.7 dBc. Signed HD2 follows the output offset
+(correlation 0.66) and the Vb that the bisection finds (-0.57), and only
+weakly vref minus vmid (0.26). The element's cubic term turns the DC
+voltage across it (tap1 minus vref, about 6 mV sigma at gain 2) into a
+second harmonic, about 6 V0/A times HD3 for an offset V0 under a tap
+amplitude A. The nominal HD2 is 0.9 % of the fundamental against a
+sigma of 1.2 %, so centring it would gain only 0.8 dB.
+
+Three attempts were run on the extracted core at slow_cold with the same
+20 seeds (`signoff sim ... thd --samples 20` in scratch copies):
+
+- replica drain voltages doubled to VDD/20 (two divider units each side),
+  so that the servo's own offset moves the balance half as much:
+  worst -28.7 dBc, nominal -34.0 dBc;
+- the servo's input pair four times wider: worst -28.9 dBc, nominal
+  -34.0 dBc;
+- the replicas' drain string centred on vref instead of vmid (a string of
+  its own in the servo, 20 uA), so that the mid-rail follower's offset no
+  longer enters both overdrives: worst -30.6 dBc on the extracted core
+  with every sample inside, but -28.9 dBc on the schematic with the same
+  seeds, against -31.3 dBc before. The pass came from the draw, not the
+  circuit, so the change was not kept.
+
+An element 12.5 % narrower (schematic, nominal) raised the inversion
+level and gave -35.8 against -34.9 dBc at 200 mVpp, but took the maximum
+gain at slow_hot from 4.66 to 4.23. What the analysis leaves is less
+offset at the M1 and M2 gates, which needs four times their gate area
+and so four times the M2 gate capacitance on the feedback node that the
+gain-1 rows can least afford (DR-19), or a gain element with more
+overdrive at gain 2, which the maximum gain at slow_hot does not allow.
+The row stays in signoff/pending with its best figure.
