@@ -43,7 +43,7 @@ sweep: build layout
 	signoff sim $(CONFIG) gain_sweep --corner $(CORNER) --out build/sim/gain_sweep
 	@mkdir -p build/sweep
 	$(PYTHON) scripts/plot_gain.py build/sim/gain_sweep/spec/gain_sweep/$(CORNER) \
-	    --output build/sweep/gain_$(CORNER).png --title "forvel, schematic, $(CORNER)"
+	    --output build/sweep/gain_$(CORNER).png --title "forvel, extracted core, $(CORNER)"
 
 # ---------------------------------------------------------------- tests
 # Known-answer tests of the waveform measurements

@@ -2,15 +2,32 @@ Design review
 =============
 
 The plan was read against the specification before design work, and again
-later for a second set of cases. Each fault found is listed below with the
-failing case, its severity, the fix and the test or run that covers it.
-Results are from the schematic (estimated wire loads), in the sign-off run
-of commit fbd302a in .ci/run, unless the entry names another run.
+later for a second set of cases. The first cut was then read by three
+reviews that each hunted one kind of fault (stability over the whole
+range, parasitics and linearity, the test mode with start-up), and the
+change of amplifier structure that their findings led to was read once
+more by a review that had no part in it. Each fault found is listed below
+with the failing case, its severity, the fix and the test or run that
+covers it.
+
+The figures name their run. Two kinds of run are quoted:
+
+- *extracted*: the core (``forvel_core``) drawn by ``layout/forvel_core.tcl``
+  and extracted by ``signoff`` (capacitance only), in the analog path of
+  schematic leaf blocks. This is what ``signoff run`` and ``signoff sim``
+  simulate by default since the core was drawn.
+- *schematic*: ``signoff sim ... --schematic``, the core's schematic
+  without any wire load.
+
+Unless an entry names another run, the figures come from ``signoff sim``
+runs of this review on the circuits of commit 843ce80, or from the CI run
+named in the README (``.ci/run`` on a clean clone, commit @CI_COMMIT@).
 
 1. Faults in the plan
 ---------------------
 
-The table below keeps the first review's findings.
+The table below keeps the first review's findings, with the figures of
+the current circuits.
 
 .. list-table::
    :header-rows: 1
@@ -26,26 +43,33 @@ The table below keeps the first review's findings.
        at slow_cold, HD2 near -22 dBc.
      - critical
      - One NMOS and one PMOS in parallel, balance servo on vbp.
-     - thd at every corner: -33.8 dBc at slow_cold, -38.5 dBc or better
-       elsewhere. balance_step: worst overshoot 0.8 %.
+     - thd at every corner, extracted: -34.4 dBc at slow_cold, -34.9 dBc
+       at fast_cold, -35.5 dBc or better elsewhere (schematic: -34.6 dBc
+       at slow_cold). balance_step, extracted: worst overshoot 3.05 %
+       (fast_cold). Under mismatch the THD row is open (DR-20 and
+       doc/failures.rst, entry 15).
    * - DR-2
      - Mirror and tap poles missing from the compensation model.
      - serious
-     - Mirror 32/0.5 um in weak inversion (pole above 400 MHz), the poles in
-       the loop model of scripts/compensation.py.
-     - gain1_loop, gain1_ac, gain1_step at slow_cold first: phase margin
-       75 deg, peaking 0.51 dB, overshoot 8.7 %.
+     - Mirror 16/0.5 um in weak inversion, the poles in the loop model of
+       scripts/compensation.py, and a pole at the M1 gate that cancels the
+       closed-loop zeros of the mirror and the tap (doc/failures.rst,
+       entry 13).
+     - gain1_loop (schematic): phase margin 70.5 deg at slow_hot to
+       97.2 deg at fast_cold. gain1_ac and gain1_step, extracted: peaking
+       0.28 dB and overshoot 5.6 % at most over the five corners.
    * - DR-3
      - DC-coupled detector reads the output offset.
      - serious
      - 5 pF cap_cmim coupling, gate biased from vdet through rhigh.
-     - top_test reading_error_pct at every corner. The recorded mismatch run
-       of the detector bench (12 seeds) is listed as open.
+     - top_test reading_error_pct at every corner, and the
+       detector_mismatch row (10 fixed-seed samples at 200 and 500 mVpp,
+       five corners): @CI_DET_MM@.
    * - DR-4
      - Replica at a fixed density of five reads 14 % high at fast_hot.
      - serious
      - k = 8/3 and s = 1.18 chosen together from the weak-inversion law.
-     - top_test at 0.2, 0.35 and 0.5 Vpp: within -3.5 % and +2.1 %.
+     - top_test at 0.2, 0.35 and 0.5 Vpp at five corners: @CI_DET@.
    * - DR-5
      - NMOS follower with its body on VSS reads with slope 1/n.
      - critical
@@ -54,9 +78,13 @@ The table below keeps the first review's findings.
    * - DR-6
      - THD limited by the element's body effect at slow_cold.
      - serious
-     - Element NMOS in an isolated p-well with its body on vref.
-     - thd, as DR-1. The isolated well in extraction and LVS is open until
-       the core is drawn.
+     - Element NMOS in an isolated p-well with its body on vref, drawn over
+       nBuLay with a p-tap ring on vref inside an n-well ring on VDD.
+     - thd, as DR-1. LVS of the drawn core matches the schematic with the
+       element's body on vref, and the extracted netlist shows both
+       element fingers with their body on vref. The planted fault
+       layout_no_isolated_well (the well left out of the layout script)
+       is caught by LVS.
    * - DR-7
      - Detector budget over 8 % with slope 1 and a 100 MOhm meter.
      - serious
@@ -76,19 +104,23 @@ The table below keeps the first review's findings.
      - Register loads on the rising edge of csn after exactly eight bits
        with the key; rst_n clears it at once.
      - top_test drives a wrong-key frame first (wrong_key_ignored row:
-       0.05 mV at most at the output). The logic bench with short, long and double
-       frames is open.
+       @CI_WK@). The logic bench with short, long and double frames is
+       not built yet and stands in signoff/pending.
    * - DR-10
      - Maximum gain sized at the wrong corner.
      - serious
      - slow_hot corner added, element sized for 4.4 there.
-     - gain_max at every corner: 4.45 at slow_hot.
+     - gain_max at every corner, extracted: 4.62 at slow_hot (schematic
+       4.56), 7.12 or more elsewhere. The 4.7 stretch figure is missed
+       at slow_hot and listed in signoff/pending.
    * - DR-11
      - Gain-1 peaking fails at slow_cold at the gain-4 bandwidth point.
      - serious
-     - Non-dominant poles kept to 17 deg at the crossover, Cff 0.4 pF.
-     - gain1_ac, gain1_step, gain1_loop at slow_cold and every corner:
-       peaking at most 0.74 dB, overshoot at most 8.7 %.
+     - The structure of DR-15: degenerated transconductors, the input
+       pole, Cm 0.41 pF with Rm 2.6 kOhm, Cff 0.4 pF.
+     - gain1_ac, gain1_step and bw_gain4, extracted, at the five corners:
+       peaking 0.07 to 0.28 dB, overshoot 3.2 to 5.6 %, gain-4 bandwidth
+       9.71 MHz at slow_hot.
    * - DR-12
      - Detector needs a scale as well as k.
      - serious
@@ -98,18 +130,18 @@ The table below keeps the first review's findings.
      - CI time of the whole-circuit run underestimated.
      - serious
      - As DR-8. No planted fault reruns top_test.
-     - CI and per-bench times, recorded in the README.
+     - CI time and per-bench times, recorded in the README: @CI_TIME@.
    * - DR-14
      - THD set by the element's inversion level, not only by balance.
      - serious
      - Element sized from THD at slow_cold first, hot gain from the PMOS.
-     - thd at every corner, slow_cold first: -33.8 dBc.
+     - thd at every corner, slow_cold first: -34.4 dBc extracted.
 
 2. Cases from the second review
 -------------------------------
 
-The cases below were each run on the schematic, and each entry says what
-the run showed.
+The cases below were each run on the schematic when they were found; the
+last column gives what covers them now.
 
 .. list-table::
    :header-rows: 1
@@ -125,29 +157,204 @@ the run showed.
        on the extracted core, but a configuration of kind models judges
        schematics, so they can pass without the layout.
      - serious
-     - The drawn core's configuration of kind analog must hold all four rows
+     - The drawn core's configuration of kind analog holds all four rows
        at their locked limits at every corner, with the extracted core in
        the analog path.
-     - Not built yet. The core is not drawn, and the rule stands in the
-       layout entry of signoff/pending.
+     - signoff/forvel_core.toml, in CI: SIGNOFF PASS (@CI_CORE@). The
+       core is the configuration's only cell; the other blocks of the path
+       are schematics in the bench fixture.
    * - 2
      - Balance servo rings at gains just above 1, and its bench names no Vb.
      - serious
      - balance_step runs at gains 1.003, 1.01, 1.03, 1.1, 2, 3 and at
        Vb = VDD, found at each corner, and prints the worst. A 0.1 pF
        capacitor from vbp to the midpoint bypasses the slow pole.
-     - balance_step: worst overshoot 0.8 % (slow_cold, at gain 2). The
+     - balance_step, extracted: worst overshoot 3.05 % (fast_cold). The
        loop's own phase margin, at least 69 deg at gains 1.003 to 3, was
-       taken from a separate loop-gain run outside CI, since a step on Vb
-       reaches the loop only through the slow pole at the lowest gains.
-       Without the capacitor the loop was also stable (4.6 % at most),
-       because the replica PMOS's own gate-drain capacitance bypasses the
-       pole; a larger capacitor made gain 3 worse, so it is kept small.
+       taken from a separate loop-gain run on the first cut outside CI,
+       since a step on Vb reaches the loop only through the slow pole at
+       the lowest gains.
    * - 3
      - The gain-2 setting depends on Vb through vref, and its benches leave
        Vb open.
      - serious
      - gain2_mc and top_test run at Vb = VDD. The follower's impedance is
        held under 75 Ohm at 1 MHz by a row of the project's own.
-     - vref_impedance: 68 Ohm at slow_hot, 39 Ohm or less elsewhere.
-       gain2_mismatch: -0.63 % to +0.94 % over 40 samples at slow_cold.
+     - vref_impedance and gain2_mismatch in CI: @CI_VREF@.
+
+3. Faults found in the first cut
+--------------------------------
+
+The first cut (schematic, commit 3a9ac6a) was run at the five corners and
+at crossings by three reviews. Their findings and what answers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - DR-15
+     - The gain-1 resonance follows the bias-free transconductance, which
+       spreads nearly ten times over the ranges; gain1_ac peaked by 9.4 dB
+       near 500 MHz at fast_cold.
+     - critical
+     - fast_cold corner added (lock). M1 and M2 degenerated with 1.6 kOhm
+       of rppd each, Rm 2.6 kOhm on the same material, so gm_eff Rm stays
+       at 0.52 (slow_hot) to 0.90 (fast_cold); section 5 gives the
+       reasons.
+     - gain1_ac, gain1_step, gain1_loop at every corner, fast_cold first.
+       fast_cold, extracted: 0.10 dB, 3.2 %; schematic loop margin
+       97.2 deg. bw_gain4 at slow_hot, extracted: 9.71 MHz (schematic
+       9.87 MHz).
+   * - DR-16
+     - Stability shown at gain 1 only; peaking above 1.2 dB up to a gain
+       of 1.5 at fast_cold, and the gain-2 setting peaked by 2.4 dB.
+     - serious
+     - The structure of DR-15; the bench stability_sweep runs Vb = 0,
+       ten gains from 1.03 to 3.3 found by Vb (seven of them from 1 to 2),
+       Vb = VDD and the gain-2 setting, with two own rows at every corner
+       at the gain-1 limits.
+     - stability_sweep, 13 settings a corner. Schematic at the five
+       corners: worst 0.25 dB and 5.0 %, each at gain 1. Extracted:
+       @CI_SWEEP@.
+   * - DR-17
+     - The step bench's 2 ns edge filtered the resonance (12 % against
+       30 % with 1 ns at a cold fast crossing).
+     - serious
+     - gain1_step and stability_sweep drive a 0.1 ns edge through the
+       50 Ohm source and the 8 pF coupling capacitor, over thirty times
+       faster than the amplifier's own 10-90 % rise at its fastest corner
+       (about 3.4 ns at 102 MHz of gain-1 bandwidth, fast_hot).
+     - gain1_step at every corner, extracted: 3.2 to 5.6 %.
+   * - DR-18
+     - Low passives at 1.08 V, -40 C: 18 to 25 % overshoot at ss, sf and
+       fs.
+     - serious
+     - The structure of DR-15 and the input pole (doc/failures.rst,
+       entry 13). The crossings are rows of signoff/forvel_crossings.toml,
+       which CI runs.
+     - signoff/forvel_crossings.toml, nine crossings, extracted core
+       (``signoff sim`` of this review on 843ce80, 5 min): worst
+       0.38 dB and 7.3 % (sweep 7.7 %), at ss with low passives.
+   * - DR-19
+     - Layout capacitance on the feedback nodes takes the gain-1 margin
+       first (overshoot at slow_cold failed near 2.5 times the estimated
+       wire loads, 80 % of it from tap1, the M2 gate and the TG ends).
+     - serious
+     - Budgets from the schematic's estimated loads: tap1 8 fF (5 fF on
+       the tap and 3 fF on the TG1 end), the M2 gate g2 10 fF (finding
+       R2 below). Cff's bottom plate on out. tap1, TG1 and the M2 gate
+       drawn side by side in the core.
+     - Extracted wiring capacitance (843ce80): g2 5.8 fF, within its
+       budget; tap1 11.5 fF, over its 8 fF budget. The four extracted
+       rows hold at every corner and the nine crossings (DR-11, DR-18),
+       so the tap1 excess is recorded, not fixed.
+   * - DR-20
+     - The THD bench ignored its level parameter, and THD rises fast with
+       level: -24.6 dBc at 500 mVpp, gain 2, slow_cold.
+     - serious
+     - The bench finds Vb for the small-signal gain at 1 MHz, then
+       rescales its input until the output fundamental is within 1 % of
+       vout_pp, and fails if it is not. THD and gain against level recorded at gains 1, 2
+       and 4; the element's inversion level was tried higher and kept
+       (the narrower element costs the maximum gain at slow_hot,
+       doc/failures.rst, entry 15).
+     - thd at 0.2 to 0.5 Vpp, slow_cold and slow_hot, extracted, in the
+       README: at gain 2 and slow_cold -34.4 dBc at 200 mVpp and
+       -24.7 dBc at 500 mVpp. The README states the output swing at which
+       the specification's THD holds.
+
+4. Review of the amplifier structure
+------------------------------------
+
+The degenerated structure of DR-15 was read by a helper that had no part
+in it, from the specification, the architecture section on the amplifier
+and the new netlist (commit f48d282), with runs of its own in scratch
+copies (schematic, ``signoff sim``). Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R1
+     - scripts/compensation.py disagreed with the benches: equation 15
+       was typed with a misprint, the third-order roots of equation 8
+       predicted a pair that no bench shows, TG1's on-resistance was an
+       estimate (measured 6.46 kOhm at slow_cold), and the netlist comment
+       claimed Rm/Rs as the bound where gm_eff Rm is the one that holds.
+     - moderate
+     - Equation 15 corrected, Q of the compensated pair taken from
+       equation 13, TG1's on-resistance measured at the corner, the
+       comment states gm_eff Rm (0.52 to 0.90). Commit e03eb40.
+     - ``scripts/compensation.py --corner fast_cold``: gm_eff Rm 0.90,
+       Q 0.49; slow_hot at gain 4: Q 0.33. The pair at 594 MHz with Q 1.24
+       from equation 8 is printed as a model figure that gain1_ac does not
+       show (0.10 dB at fast_cold, extracted).
+   * - R2
+     - The cold low-passive crossing loses its overshoot margin with
+       capacitance on the M2 gate: 20 fF more gave 17.1 % and 1.22 dB,
+       three times the wire loads 20.2 %, and without the input pole 23 %.
+     - moderate
+     - A budget of 10 fF on g2 (DR-19), and the input pole kept.
+     - Extracted g2 5.8 fF; the crossing, extracted: 7.3 % and 0.38 dB.
+   * - R3
+     - The supply current rose to 0.68 mA at typical against 0.4 mA in
+       the plan; the output inverter alone draws 353 uA.
+     - minor
+     - None needed: the limit is 0.9 mA at typical. The current at every
+       corner is recorded in the README.
+     - supply, extracted: 0.656 mA at typical, 1.269 mA at fast_cold
+       (no limit there).
+   * - R4
+     - At gain 1 and 500 mVpp at slow_cold, M1 and M2 cut off on the
+       negative peaks: THD -30.2 dBc.
+     - minor
+     - The output swing for which the distortion is given is stated in
+       the README (THD against level).
+     - thd at 500 mVpp, gain 1, slow_cold, extracted: -30.2 dBc.
+
+The helper also ran and found no fault in: the headroom of the
+degenerated pair (at least 108 mV of drain-source margin over the
+corners), start-up of the bias-free core, the noise of the 12 kOhm input
+resistor (0.7 dB more output noise) and the gain-2 error budget with the
+input pole's 1 % division.
+
+5. Why source degeneration
+--------------------------
+
+Above the Rm-Cm zero the loop gain flattens at about gm Rm, and the
+crossover moves out to the output and mirror poles where that product
+passes 1. The bias-free core's gm spreads about ten times from slow_hot to
+fast_cold, so no single Rm-Cm pair held both ends (doc/failures.rst,
+entries 9 and 12). Three structures were weighed by analysis at both
+ends:
+
+- Source degeneration with rppd, gm_eff = gm / (1 + (gm + gmb) Rs). Where
+  the core is strong, gm_eff saturates near 1/Rs, so gm_eff Rm tends to
+  Rm/Rs for any process and temperature; where it is weak (gm Rs about
+  0.5 at slow_hot) it costs only a third of the gm, which M1 and M2 1.5
+  times wider win back. Rs and Rm are the same material, so their ratio
+  holds over the resistor corners. ``scripts/compensation.py`` gives
+  gm_eff Rm 0.52 at slow_hot and 0.90 at fast_cold with Rs 1.6 kOhm and
+  Rm 2.6 kOhm (2.3 at fast_cold without degeneration).
+- An Rm that tracks 1/gm as a triode MOS. With its gate on VDD it failed
+  twice (doc/failures.rst, entry 9): near threshold at ss and -40 C its
+  conductance does not follow the weak-inversion gm. A gate set from a
+  replica of the core would need a bias that the bias-free core is meant
+  to avoid, and one more loop to keep stable.
+- Values alone (Rm, Cm, inverter width): four recorded attempts each moved
+  the failure to another corner.
+
+Degeneration was chosen. The cold low-passive crossings then still
+overshot at the Cm that the gain-4 bandwidth at slow_hot needs; the pole
+at the M1 gate (12 kOhm, 80 fF) cancels the closed-loop zeros of the
+mirror and the tap and closed them (doc/failures.rst, entry 13).

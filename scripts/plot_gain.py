@@ -11,6 +11,7 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 import numpy  # noqa: E402
 
 
@@ -28,9 +29,11 @@ def main():
         sys.exit(f"{args.folder}: {len(summary)} summary lines for {len(files)} sweep files")
 
     figure, (response, control) = plt.subplots(1, 2, figsize=(9, 3.6))
-    for (vb, _, _), path in zip(summary, files):
+    shades = plt.get_cmap("viridis")(numpy.linspace(0, 0.9, len(files)))
+    for (vb, _, _), path, shade in zip(summary, files, shades):
         table = numpy.loadtxt(path, ndmin=2)
-        response.semilogx(table[:, 0], 20 * numpy.log10(table[:, 1]), linewidth=1, label=f"{float(vb):.2f} V")
+        response.semilogx(table[:, 0], 20 * numpy.log10(table[:, 1]), linewidth=1, color=shade,
+                          label=f"{float(vb):.2f} V")
     response.set_xlabel("frequency (Hz)")
     response.set_ylabel("gain (dB)")
     response.set_ylim(-10, 25)
@@ -46,6 +49,8 @@ def main():
     other.plot(vb, bandwidth / 1e6, "s--", color="tab:red", markersize=3)
     other.set_ylabel("-3 dB bandwidth (MHz)", color="tab:red")
     other.set_yscale("log")
+    other.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    other.yaxis.set_minor_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
 
     figure.suptitle(args.title, fontsize=9)
     figure.tight_layout()

@@ -2,50 +2,61 @@
 
 Forvel is a continuously variable-gain amplifier for the amplitude-control
 loop of a sensor excitation oscillator, built on IHP SG13G2 sg13_lv devices.
-One control voltage, Vb, sets the gain from 1.0 to above 4. The amplifier is
-the bias-free positive-feedback structure of Sotner et al. ("Study of
-Small-signal Model of Simple CMOS Amplifier with Instability Compensation of
-Positive Feedback Loop"): two NMOS transconductors, a PMOS mirror, a CMOS
-inverter as output stage and a series Rm-Cm network from the high-impedance
-node to the output. The gain is 1 + R1/R2, where R2 is a balanced NMOS-PMOS
-triode pair driven from Vb. A three-wire serial port puts the block into a
-production test mode, in which a tester drives a tone on tin and reads the
-gain as DC levels on the test bus atb.
+One control voltage, Vb, sets the gain from 1.0 to above 4, stable at every
+setting. The amplifier is the bias-free positive-feedback structure of
+Sotner et al. ("Study of Small-signal Model of Simple CMOS Amplifier with
+Instability Compensation of Positive Feedback Loop"): two NMOS
+transconductors, a PMOS mirror, a CMOS inverter as output stage and a
+series Rm-Cm network from the high-impedance node to the output. Here the
+two transconductors carry rppd source degeneration, which holds the
+compensation over the transconductance spread of the bias-free core, and a
+small pole at the input. The gain is 1 + R1/R2, where R2 is a balanced
+NMOS-PMOS triode pair driven from Vb. A three-wire serial port puts the
+block into a production test mode, in which a tester drives a tone on tin
+and reads the gain as DC levels on the test bus atb.
 
-This is the first cut: every analog block is transistors on the kit, the
-serial port runs in the whole-circuit testbench, and no block is drawn yet.
+The core (amplifier, gain element, attenuator, gain-2 resistors and the
+four transmission gates) is drawn, checked and extracted; every other
+block is transistors on the kit as a schematic, and the serial port runs
+as SystemVerilog in the whole-circuit testbench. The real-number model,
+the serial port's own bench and flow, and the datasheet are not built yet
+(`signoff/pending`).
 
 ## 1. Key parameters
 
-The figures below come from the sign-off run of commit fbd302a
-(`signoff run signoff/forvel.toml` in `.ci/run`, 2026-12-24), on the
-schematic with estimated wire loads. No figure here is from an extracted
-layout or from a model.
+Worst figure over the five sign-off corners. *Schematic* is `signoff sim
+signoff/forvel.toml ... --schematic` on the circuits of commit 843ce80
+(no wire loads); *extracted* is the drawn core extracted in the analog
+path, from the CI run of commit @CI_COMMIT@ (`.ci/run`, 2026-12-25). No
+figure here comes from a model.
 
-| Parameter | Figure | Where |
-|---|---|---|
-| Supply | 1.08 to 1.32 V | |
-| Temperature | -40 to 125 C | |
-| Gain at Vb = VDD, 1 MHz | 4.61 or more | slow_hot |
-| -3 dB bandwidth at gain 4 | 8.7 MHz or more | slow_hot |
-| Gain-1 peaking, step overshoot | 0.74 dB, 8.7 % at most | fast_hot, slow_cold |
-| THD at 200 mVpp, gain 2, 1.08 V | -34.0 dBc or better | slow_cold |
-| Supply current | 0.66 mA | typical |
-| Test-mode gain 2 | within -1.25 % and +0.02 % | every corner |
+| Parameter | Schematic | Extracted | Worst at |
+|---|---|---|---|
+| Supply | 1.08 to 1.32 V | | |
+| Temperature | -40 to 125 C | | |
+| Gain at Vb = VDD, 1 MHz | 4.56 or more | 4.62 or more | slow_hot |
+| -3 dB bandwidth at gain 4 | 9.87 MHz or more | 9.71 MHz or more | slow_hot |
+| Gain-1 peaking | 0.25 dB at most | 0.28 dB at most | fast_hot |
+| Gain-1 step overshoot (0.1 ns edge) | 5.1 % at most | 5.6 % at most | fast_hot |
+| Worst peaking and overshoot over the whole Vb range | 0.25 dB, 4.9 % | @SWEEP_EXT_KEY@ | fast_hot |
+| THD at 200 mVpp, gain 2, 1 MHz, 1.08 V | -34.6 dBc or better | -34.4 dBc or better | slow_cold |
+| Supply current at typical | @IDD_SCH_TYP@ mA | 0.656 mA | |
+| Test-mode gain-2 error | @FUNC_SCH_KEY@ | @FUNC_EXT_KEY@ | |
+| Core area | | 55.7 x 49.0 um (2729 um2) | |
 
 ## 2. Block diagram
 
 ```
  in  --Cc--+--rhigh-- vref               vb --------+------> gain element (NMOS gate)
            +--TG--+                                 v
- tin --Cc--+--TG--+--> M1 --+       balance servo (replicas, aux core) --> vbp (PMOS gate)
-           +--rhigh-- vref  |  PMOS mirror
-                            +--> node Z --+--> inverter --+--------------------------> out
-                      M2 <--+   Rm--Cm ---+  (M5, M6)     +-- R1 || Cff --> tap1 -- NMOS || PMOS triode -- vref
-                      ^                                   +-- R1' --> tap2 -- R2' -- vref
-                      +-- TG1 <- tap1, TG2 <- tap2        +-- Cc --> PMOS peak detector --+
- vdd -- rppd string -- vhi, vmid, vlo, vdet --> mid-rail follower --> vref                +--TG--> atb
- sclk sdi csn rst_n --> serial port --> tin_sel, gain2, atb_sel      replica -------------+  (and vref)
+ tin --Cc--+--TG--+--Rin/Cin--> M1 --+  balance servo (replicas, aux core) --> vbp (PMOS gate)
+           +--rhigh-- vref     Rs1   |  PMOS mirror
+                                     +--> node Z --+--> inverter --+--------------------------> out
+                         Rs2 -- M2 <-+   Rm--Cm ---+  (M5, M6)     +-- R1 || Cff --> tap1 -- NMOS || PMOS triode -- vref
+                                ^                                  +-- R1' --> tap2 -- R2' -- vref
+                                +-- TG1 <- tap1, TG2 <- tap2       +-- Cc --> PMOS peak detector --+
+ vdd -- rppd string -- vhi, vmid, vlo, vdet --> mid-rail follower --> vref                         +--TG--> atb
+ sclk sdi csn rst_n --> serial port --> tin_sel, gain2, atb_sel      replica ----------------------+  (and vref)
 ```
 
 ## 3. Signal interface
@@ -58,7 +69,7 @@ The top level (`forvel`) has the pins listed below.
 | in | input | signal input, AC-coupled through 8 pF, 50 Ohm source |
 | tin | input | test tone input, AC-coupled like in |
 | vb | input | gain control, 0 V for gain 1, VDD for the maximum gain |
-| out | output | amplifier output, mid-rail, for 2 pF with 10 kOhm to mid-rail |
+| out | output | amplifier output, mid-rail, for 2 pF with 10 kOhm to mid-rail; 200 mVpp for the specified THD (section 5) |
 | atb | output | analog test bus, for a DC meter of 1 GOhm or more and 10 pF or less |
 | sclk, sdi, csn | input | serial port, sdi sampled on the rising edge of sclk (up to 10 MHz) while csn is low |
 | rst_n | input | clears the control register at once |
@@ -78,125 +89,245 @@ the detector is selected. It estimates the peak amplitude of the output.
 The scale is s = 1.18, with the replica at k = 8/3 times the detector's
 current density.
 
-## 4. Results
+## 4. Results at the five corners
 
-The table below lists every row of the specification at the four sign-off
-corners (typical: tt, 1.20 V, 27 C; slow_cold: ss, 1.08 V, -40 C; slow_hot:
-ss, 1.08 V, 125 C, low resistors; fast_hot: ff, 1.32 V, 125 C). All figures
-are from the schematic, in the sign-off run of commit fbd302a. Four rows are
-specified on the extracted layout; they are met on the schematic only, and
-the layout is not drawn yet.
+The table below lists every row of the specification and the project's
+own rows at the five sign-off corners (typical: tt, 1.20 V, 27 C;
+slow_cold: ss, 1.08 V, -40 C; slow_hot: ss, 1.08 V, 125 C, low resistors;
+fast_hot: ff, 1.32 V, 125 C; fast_cold: ff, 1.32 V, -40 C, high passives).
+Each cell gives schematic / extracted:
 
-| Row | Limit | typical | slow_cold | slow_hot | fast_hot |
-|---|---|---|---|---|---|
-| Whole circuit, test-mode gain-2 error (%) | +/-5 | -0.03 | +0.02 | -0.95 | -1.24 |
-| Gain at Vb = VDD, 1 MHz (extracted) | >= 4.0 | 8.48 | 7.58 | 4.61 | 7.05 |
-| Bandwidth at gain 4, MHz (extracted) | >= 8 | 17.4 | 11.8 | 8.7 | 19.1 |
-| Peaking at gain 1, dB (extracted) | <= 1.2 | 0.63 | 0.51 | 0.30 | 0.74 |
-| Step overshoot at gain 1, % (extracted) | <= 16 | 7.3 | 8.7 | 6.2 | 8.0 |
-| Loop phase margin at gain 1, deg | reported | 81 | 75 | 72 | 81 |
-| Gain-2 setting, 40 mismatch samples, % | +/-5 | | -0.63 to +0.94 | | |
-| THD at 200 mVpp, gain 2, 1.08 V, dBc | <= -30 | -37.7 | -34.0 | -37.5 | -37.4 |
-| Detector reading, 0.2 / 0.35 / 0.5 Vpp, % | +/-10 | -1.7 / -1.6 / +0.2 | -1.9 / +0.1 / +2.1 | +1.5 / -2.7 / -1.9 | +1.1 / -3.5 / -2.7 |
-| Supply current, mA | <= 0.9 | 0.66 | | | |
-| Mid-rail follower overshoot, % | <= 16 | 3.5 | 4.1 | 1.3 | 5.1 |
-| Balance servo overshoot, worst Vb, % | <= 16 | 0.7 | 0.8 | 0.0 | 0.1 |
-| Gain-2 error after a supply ramp, % | +/-5 | +0.31 | +0.03 | -0.12 | -0.76 |
-| Model against transistors, dB | +/-0.5 | not built | | | |
-| Serial port bench, reset test, slack, routing | | not built | | | |
-| Maximum gain, stretch | >= 4.7 | 8.48 | 7.58 | 4.61 (missed) | 7.05 |
-| Bandwidth at gain 1, stretch, MHz | >= 50 | 380 | 164 | 81 | 380 |
+- schematic: `signoff sim signoff/forvel.toml BENCHES --corner typical,slow_cold,slow_hot,fast_hot,fast_cold --schematic --samples 0`
+  on the circuits of commit 843ce80 (nominal devices, no wire loads);
+- extracted: the CI run of commit @CI_COMMIT@, whose `signoff run
+  signoff/forvel.toml` and `signoff run signoff/forvel_core.toml`
+  simulate the drawn core's extracted netlist in the path. The circuits
+  are those of 843ce80.
 
-The project adds two rows of its own. The mid-rail follower's output
-impedance at 1 MHz is held under 75 Ohm (25, 39, 68 and 26 Ohm), so that
-the gain element's return through vref costs the gain-2 setting no more
-than 0.3 % with Vb at the supply. A frame with a wrong key must leave the
-output quiet (at most 0.05 mV of tone against 400 mV or more when the same
-payload is loaded).
+A single figure is extracted only; the mismatch rows were run on the
+extracted core only, and the loop phase margin on the schematic only,
+since the gain-1 loop closes inside the drawn core, where a deck can't
+open it (gain1_loop rewires the core's blocks).
 
-The supply current was also run at the other corners with `make bench
-BENCH=supply CORNER=...` on the same circuits: 0.25 mA at slow_cold, 0.36 mA at
-slow_hot and 1.11 mA at fast_hot, since the bias-free cores draw more as the
-devices get faster. The specification sets the limit at typical only.
+@RESULTS_TABLE@
 
-The gain against frequency and Vb at typical is plotted below. The figure
-was made by `make sweep CORNER=typical` (the gain_sweep bench and
-`scripts/plot_gain.py`, which needs matplotlib) on the circuits of commit
-fbd302a, from the schematic; Vb runs past the 1.2 V supply to 1.32 V.
+The project adds rows of its own: the mid-rail follower's output
+impedance at 1 MHz under 75 Ohm (so that the gain element's return through
+vref costs the gain-2 setting no more than 0.3 % with Vb at the supply), a
+wrong-key frame that must leave the output quiet, the worst peaking and
+overshoot over the whole Vb range (stability_sweep: Vb = 0, ten gains from
+1.03 to 3.3 found by Vb, seven of them below 2, Vb = VDD and the gain-2
+setting), and the layout rules of section 7.
 
-![Gain against frequency and Vb, schematic, typical](doc/gain_typical.png)
+The supply current limit is set at typical only; the other corners are
+given for integration: the bias-free cores draw more as the devices get
+faster.
 
-Each block's shortest benches were also run once outside CI, on the same
-circuits, at the crossings ff 1.08 V 125 C, ff 1.32 V -40 C, sf and fs at
-1.08 V -40 C, ss with low passives at -40 C and ff with high passives at
-125 C. Every row held there except gain-1 stability at two crossings, which
-stay open in signoff/pending: at ff, 1.32 V, -40 C the gain-1 response
-peaks by 7.6 dB near 560 MHz, and at ss, 1.08 V, -40 C with low passives
-the peaking is 1.37 dB and the overshoot 21.6 %.
+### Mismatch
 
-The CI run of commit dcc845c (`.ci/run` on a fresh clone, 8 cores, eight
-ngspice runs at a time) gave the same figures and the times below. The
-whole of `.ci/run` took 2 min 50 s, of which the spec check was 168 s.
+The mismatch rows run on the extracted core with fixed seeds. Sample counts
+were chosen so that CI stays short, and each is enough for what it shows:
 
-| Bench | Runs | Longest run | Sum of run times |
+| Row | Samples, corners | Result (CI run of @CI_COMMIT@) | Why the count is enough |
 |---|---|---|---|
-| top_test | 16 | 77 s | 1145 s |
-| powerup | 4 | 16 s | 64 s |
-| thd | 4 | 11 s | 41 s |
-| gain2_mc | 40 | 1 s | 14 s |
-| balance_step | 4 | 4 s | 13 s |
-| gain1_step | 4 | 2 s | 8 s |
-| every other bench | 1 to 4 | 1 s | 4 s or less |
+| Gain-2 setting (specification) | 40, slow_cold | @MM_GAIN2@ | the specification's count; the error sits ten times its sigma inside the limit |
+| Detector reading at 200 and 500 mVpp | 10, five corners | @MM_DET@ | 100 samples in all; the reading's spread is a few times smaller than its 10 % limit, so ten a corner show the tail's distance |
+| THD at 200 mVpp, gain 2 | 20, slow_cold | @MM_THD@ (open) | the worst corner only; 20 samples are enough to show the row unmet |
+| Output offset at gain 4 | 20, five corners | @MM_OFF@ | the offset is a sum of Gaussian terms; 100 samples show its sigma to about 7 % |
 
-The whole-circuit run (top_test, 200 us of transient with the serial port
-in Icarus) took 69 to 77 s at typical, 70 to 73 s at slow_cold, 64 to 76 s
-at slow_hot and 60 to 75 s at fast_hot, over its four runs at each corner.
+THD at gain 2 under mismatch is unmet after three recorded attempts
+(doc/failures.rst, entry 15): the element's third-order term (-35.5 dBc,
+every sample) turns the amplifier's offset across the element into a
+second harmonic. It stays printed in `signoff/pending` with its best
+figure.
 
-## 5. Use
+### Crossings
 
-The project needs the sign-off command `signoff`, ngspice 45, Icarus Verilog
-13 and the IHP SG13G2 kit under `$PDK_ROOT`, all on the machine. Only a run
-whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
-that failed is on the pending list, `signoff/pending`.
+Each block's shortest benches were run at the crossings that the ranges
+allow, and every crossing where stability once failed is a corner of
+`signoff/forvel_crossings.toml`, which CI runs. The figures below come from
+`signoff sim signoff/forvel_crossings.toml gain1_ac gain1_step
+stability_sweep` over its nine corners, on the circuits of commit 843ce80
+with the extracted core (5 min on 8 cores). Limits: 1.2 dB and 16 %.
 
-Run the whole circuit in test mode at the typical corner:
+| Crossing | Process, VDD, T, passives | Gain-1 peaking, dB | Gain-1 bandwidth, MHz | Gain-1 overshoot, % | Sweep worst, dB / % |
+|---|---|---|---|---|---|
+| ss_cold_low_passives | ss, 1.08 V, -40 C, low | 0.38 | 96.7 | 7.3 | 0.38 / 7.7 |
+| sf_cold_low_passives | sf, 1.08 V, -40 C, low | 0.33 | 103.2 | 6.1 | 0.33 / 6.0 |
+| fs_cold_low_passives | fs, 1.08 V, -40 C, low | 0.35 | 110.9 | 6.1 | 0.35 / 5.9 |
+| tt_cold | tt, 1.20 V, -40 C, typical | 0.16 | 85.4 | 4.1 | 0.16 / 4.1 |
+| tt_cold_high_supply | tt, 1.32 V, -40 C, typical | 0.16 | 86.9 | 4.0 | 0.16 / 4.0 |
+| ff_cold_typical_passives | ff, 1.32 V, -40 C, typical | 0.16 | 87.9 | 3.9 | 0.16 / 3.9 |
+| ff_cold_low_passives | ff, 1.32 V, -40 C, low | 0.26 | 112.5 | 5.0 | 0.26 / 4.9 |
+| ff_hot_low_supply | ff, 1.08 V, 125 C, low | 0.34 | 98.7 | 6.5 | 0.34 / 6.3 |
+| ff_hot_high_passives | ff, 1.32 V, 125 C, high | 0.09 | 64.3 | 3.3 | 0.09 / 3.3 |
 
-    make top
+The first cut failed at three of these (9.4 dB of peaking at ff, 1.32 V,
+-40 C; 18 to 25 % overshoot at ss, sf and fs with low passives at -40 C);
+doc/failures.rst, entries 9, 10, 12 and 13, and doc/design_review.rst,
+DR-15 to DR-18, tell how they were closed. Every sweep's worst setting is
+gain 1.
 
-Run the tests (the known-answer tests of `scripts/measure.py`, every
-sign-off configuration, then the pending list):
+## 5. Distortion against output level
 
-    make test
+The specification's THD row is at 200 mVpp. The detector reads up to
+500 mVpp, so the table below gives THD at 1 MHz and the large-signal gain
+against output level, at gains 1, 2 and 4 set by Vb at 1.08 V. It comes
+from `signoff sim signoff/forvel.toml thd --corner slow_cold,slow_hot --at
+vout_pp=0.2,0.3,0.4,0.5 --at gain_target=1,2,4 --samples 0` on the
+circuits of commit 843ce80, extracted core.
 
-`make bench BENCH=thd CORNER=slow_cold` runs one bench at one corner, and
-`make mc` runs the gain-2 setting over the 40 mismatch samples, and
-`make sweep CORNER=slow_hot` plots gain and bandwidth against Vb at one
-corner into build/sweep. The
-benches top_test, thd, powerup and gain1_step write their waveforms into
-their run folders, and `scripts/measure.py` takes the figures from them.
-`scripts/compensation.py --corner slow_cold` prints the closed-loop pole
-pair of the amplifier at gain 1 from the expressions of Sotner et al.,
-section 5.
+| Corner, gain | 200 mVpp | 300 mVpp | 400 mVpp | 500 mVpp | Gain, 200 to 500 mVpp |
+|---|---|---|---|---|---|
+| slow_cold, 1 | -56.0 | -48.6 | -40.6 | -30.2 | 1.008 to 1.003 |
+| slow_cold, 2 | -34.4 | -29.5 | -26.7 | -24.7 | 2.11 to 2.44 |
+| slow_cold, 4 | -46.1 | -42.5 | -39.8 | -37.6 | 4.01 to 4.09 |
+| slow_hot, 1 | -53.5 | -48.2 | -42.9 | -37.1 | |
+| slow_hot, 2 | -35.9 | -32.4 | -29.8 | -27.9 | 2.03 to 2.15 |
+| slow_hot, 4 | -43.0 | -39.5 | -37.0 | -35.1 | |
+
+THD in dBc. What sets it:
+
+- At gain 2 the gain element is near threshold: the NMOS and the PMOS each
+  carry part of the current with little overdrive, so their conductance
+  rises with the swing across them. The gain grows with level (2.11 to
+  2.44 at slow_cold) and THD rises fastest there. A narrower element would
+  raise its overdrive, but the maximum gain at slow_hot (4.62 against 4)
+  can't give up the width (doc/failures.rst, entry 15).
+- At gain 4 both element devices are well on, and THD stays under -35 dBc
+  to 500 mVpp.
+- At gain 1 the element is off; at 500 mVpp and slow_cold the degenerated
+  transconductors M1 and M2 reach cut-off on the negative peaks
+  (-30.2 dBc).
+
+Use: at gain 2 the specification's -30 dBc is kept up to somewhat under
+300 mVpp at slow_cold (-29.5 dBc at 300 mVpp) and under 400 mVpp at
+slow_hot (-29.8 dBc at 400 mVpp). Gains 1 and 4 keep it to 500 mVpp
+(-30.2 dBc at gain 1 and slow_cold, just inside). An amplitude loop that holds
+the output near 500 mVpp with the gain near 2 should expect about
+-25 dBc. Gains between the three points were not run.
 
 ## 6. Compensation
 
-Rm and Cm (2.1 kOhm, 0.73 pF) were chosen at gain 1, where the loop is
-least stable, and at slow_cold first. From the operating point at
-slow_cold, `scripts/compensation.py` gives a pole pair at 303 MHz with Q
-6.1 without compensation (equations 6 and 7). With Rm and Cm, the roots of
-the third-order model (equations 8 to 12) are a real pole at 48 MHz and a
-pair at 440 MHz with Q 0.53, with the zero at 127 MHz in the left
-half-plane (A Rm / Ro = 5). The second-order approximation of equations 14
-and 15 gives Q 0.01 in this regime, where the load term A Rl Cm dominates,
-so the roots of the full model are used. The poles that the model leaves
-out (mirror 425 MHz, tap with Cff, TG1 at 2.6 GHz) cost 17 degrees at the
-87 MHz crossover that gm1/Cm predicts. The benches measured at slow_cold:
-62 MHz loop crossover with 75 degrees of margin (gain1_loop), 0.51 dB of
-peaking (gain1_ac) and 8.7 % overshoot (gain1_step).
+The bias-free core's transconductance spreads about ten times from
+slow_hot to fast_cold, and above the Rm-Cm zero the loop gain flattens at
+about gm Rm, so a single Rm-Cm pair can't hold both ends on its own. M1
+and M2 are degenerated with 1.6 kOhm of rppd each, so that gm_eff = gm /
+(1 + (gm + gmb) Rs) saturates near 1/Rs where the core is strong, and Rm
+(2.6 kOhm, the same rppd) keeps gm_eff Rm between 0.52 (slow_hot) and 0.90
+(fast_cold). Cm (0.41 pF, cap_cmim) sets the gain-4 bandwidth at slow_hot.
+A pole at the M1 gate (12 kOhm with 80 fF) cancels the closed-loop zeros
+of the mirror (16/0.5 um, weak inversion) and the tap. The reasons for
+the structure are in doc/design_review.rst, section 5.
 
-## 7. Documents
+`scripts/compensation.py` evaluates the expressions of Sotner et al.,
+section 5, at the two design ends from the operating point of each corner
+(run on commit 843ce80):
 
-- `doc/design_review.rst`: faults found in the plan, with their fixes and
-  the runs that cover them.
+| | slow_hot, gain 4 | fast_cold, gain 1 |
+|---|---|---|
+| gm1, degenerated | 0.336 mS, 0.215 mS | 0.814 mS, 0.314 mS |
+| gm_eff Rm | 0.52 | 0.90 |
+| Pole pair without Rm-Cm, (6) and (7) | 108 MHz, Q 3.02 | 414 MHz, Q 8.98 |
+| Pole pair with Rm-Cm, (14) and (15) | 50 MHz, Q 0.33 | 207 MHz, Q 0.49 |
+| Roots of the third-order model (8) | 16, 225, 461 MHz | 60 MHz, pair at 594 MHz with Q 1.24 |
+| Lag of the poles left out at the crossover | 8 deg at 19 MHz | 12 deg at 111 MHz |
+
+The pair at 594 MHz that equation 8 gives at fast_cold (2.7 dB of peaking
+in that model) is not seen in any bench: gain1_ac peaks by 0.07 dB
+(schematic) and 0.10 dB (extracted) there, and the loop margin is
+97 degrees. The benches, not the model, judge the rows.
+
+## 7. Layout
+
+![Drawn core, forvel_core](doc/forvel_core_layout.png)
+
+`make layout` draws `forvel_core` with `layout/forvel_core.tcl` in Magic,
+from the kit's own device generators, and writes build/gds/forvel_core.gds
+(never committed). The plot was made by `layout/plot_layout.py` from that
+GDS. The core is 55.7 x 49.0 um (2729 um2).
+
+- M1 and M2 common-centroid with dummies, M3 and M4 interdigitated with
+  dummies;
+- the element NMOS in an isolated p-well over nBuLay, with a p-tap ring on
+  vref inside an n-well ring on VDD; LVS and the extracted netlist show
+  its body on vref;
+- R1 and the gain-2 string in one row of rppd bars with dummy ends; Rm and
+  Cm beside node z; Cff's bottom plate on out;
+- tap1, TG1 and the M2 gate drawn side by side.
+
+`signoff run signoff/forvel_core.toml` checks DRC (0 errors), LVS (match)
+and extracts capacitance, in the CI run of @CI_COMMIT@. Two rules that
+the kit's deck leaves to the designer are measured by
+`scripts/layout_rules.py` (KLayout) on the drawn GDS, as a command bench
+with its own rows: N+ areas outside a well farther than 20 um from a
+substrate tie (LU.b): 0, and gaps under the wide-line spacing on Metal1 to
+Metal5 and TopMetal2: 0. `tests/test_layout_rules.py` tests the script on
+small layouts that it writes.
+
+Wiring capacitance of the extracted core (sum of the extracted wire
+capacitors on each net, commit 843ce80), against the budget or the
+estimated wire load that the schematic carried before the layout:
+
+| Net | Extracted, fF | Budget or estimate, fF |
+|---|---|---|
+| g2 (M2 gate) | 5.8 | budget 10 |
+| tap1 | 11.5 | budget 8 (missed; the rows hold) |
+| z | 11.8 | estimate 10 |
+| mir | 8.7 | estimate 5 |
+| inf (M1 gate) | 6.6 | |
+| g1 | 4.7 | estimate 5 |
+| out | 26.4 | estimate 50 |
+
+The four rows that the specification sets on the extracted core (maximum
+gain, gain-4 bandwidth, gain-1 peaking and overshoot) are the rows of
+`signoff/forvel_core.toml`, whose only cell is the core: the other blocks
+of the path are not drawn, and its benches include their schematics as
+part of the fixture, as they do the source and the load.
+
+## 8. Use
+
+The project needs the sign-off command `signoff`, ngspice 45, Icarus Verilog
+13, Magic, KLayout's Python module and the IHP SG13G2 kit under
+`$PDK_ROOT`, all on the machine. Only a run whose last line is SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that all that failed is on the pending
+list, `signoff/pending`.
+
+Run the tests (the known-answer tests of `scripts/measure.py` and
+`scripts/layout_rules.py`, the layout, every sign-off configuration, then
+the pending list):
+
+    make test
+
+`make layout` draws the core; `make top` runs the whole circuit in test
+mode at the typical corner; `make bench BENCH=thd CORNER=slow_cold` runs
+one bench at one corner; `make mc` runs the gain-2 setting over the 40
+mismatch samples; `make sweep CORNER=slow_hot` plots gain and bandwidth
+against Vb at one corner into build/sweep. The benches top_test, thd,
+powerup, gain1_step and stability_sweep write their waveforms into their
+run folders, and `scripts/measure.py` takes the figures from them.
+`scripts/compensation.py` prints the pole pair, Q and predicted peaking at
+slow_hot (gain 4) and fast_cold (gain 1), or at `--corner NAME --gain G`.
+
+The gain against frequency and Vb at typical is plotted below, from `make
+sweep CORNER=typical` (the gain_sweep bench and `scripts/plot_gain.py`,
+which needs matplotlib) on the circuits of commit 843ce80, with the drawn
+core extracted and the rest of the path as schematic. The sweep runs Vb from
+0 to 1.32 V, so its last two settings lie above the 1.2 V typical supply
+(gain 8.9 and 10.0 there); the gain_max row takes Vb at the supply, 8.40 at
+typical. Gain at 1 MHz of that run: 1.007 at Vb = 0, 1.25 at 0.79 V, 2.29 at
+0.88 V, 4.01 at 0.97 V, 5.84 at 1.06 V; -3 dB bandwidth 83 MHz at gain 1
+and 14.7 MHz at gain 4.
+
+![Gain against frequency and Vb, extracted core, typical](doc/gain_typical.png)
+
+### CI
+
+@CI_TIMES@
+
+## 9. Documents
+
+- `doc/design_review.rst`: faults found in the plan, the first cut and the
+  amplifier structure, with their fixes and the runs that cover them.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - `signoff/pending`: every unmet row and every part not built yet.
