@@ -21,7 +21,7 @@ The figures name their run. Two kinds of run are quoted:
 
 Unless an entry names another run, the figures come from ``signoff sim``
 runs of this review on the circuits of commit 843ce80, or from the CI run
-named in the README (``.ci/run`` on a clean clone, commit @CI_COMMIT@).
+named in the README (``.ci/run`` on a clean clone, commit 5497b15).
 
 1. Faults in the plan
 ---------------------
@@ -63,13 +63,13 @@ the current circuits.
      - serious
      - 5 pF cap_cmim coupling, gate biased from vdet through rhigh.
      - top_test reading_error_pct at every corner, and the
-       detector_mismatch row (10 fixed-seed samples at 200 and 500 mVpp,
-       five corners): @CI_DET_MM@.
+       detector_mismatch row (10 fixed-seed samples at each of 200 and
+       500 mVpp, typical only), CI of 5497b15: worst -2.53 % of 20.
    * - DR-4
      - Replica at a fixed density of five reads 14 % high at fast_hot.
      - serious
      - k = 8/3 and s = 1.18 chosen together from the weak-inversion law.
-     - top_test at 0.2, 0.35 and 0.5 Vpp at five corners: @CI_DET@.
+     - top_test at 0.2, 0.35 and 0.5 Vpp at five corners: CI of 5497b15, worst -3.52 % of 15 (fast_hot, 0.35 Vpp), range -3.52 to +2.22 %.
    * - DR-5
      - NMOS follower with its body on VSS reads with slope 1/n.
      - critical
@@ -104,7 +104,7 @@ the current circuits.
      - Register loads on the rising edge of csn after exactly eight bits
        with the key; rst_n clears it at once.
      - top_test drives a wrong-key frame first (wrong_key_ignored row:
-       @CI_WK@). The logic bench with short, long and double frames is
+       CI of 5497b15, at most 0.080 mV against 20 mV, fast_cold). The logic bench with short, long and double frames is
        not built yet and stands in signoff/pending.
    * - DR-10
      - Maximum gain sized at the wrong corner.
@@ -130,7 +130,7 @@ the current circuits.
      - CI time of the whole-circuit run underestimated.
      - serious
      - As DR-8. No planted fault reruns top_test.
-     - CI time and per-bench times, recorded in the README: @CI_TIME@.
+     - CI time and per-bench times, recorded in the README: CI of 5497b15 took 13 min 33 s on 8 cores; top_test is the longest run, 107 s.
    * - DR-14
      - THD set by the element's inversion level, not only by balance.
      - serious
@@ -160,7 +160,7 @@ last column gives what covers them now.
      - The drawn core's configuration of kind analog holds all four rows
        at their locked limits at every corner, with the extracted core in
        the analog path.
-     - signoff/forvel_core.toml, in CI: SIGNOFF PASS (@CI_CORE@). The
+     - signoff/forvel_core.toml, in CI: SIGNOFF PASS (CI of 5497b15: DRC 0, LVS match, 7 of 7 rows, area 2729.1 um2). The
        core is the configuration's only cell; the other blocks of the path
        are schematics in the bench fixture.
    * - 2
@@ -180,7 +180,7 @@ last column gives what covers them now.
      - serious
      - gain2_mc and top_test run at Vb = VDD. The follower's impedance is
        held under 75 Ohm at 1 MHz by a row of the project's own.
-     - vref_impedance and gain2_mismatch in CI: @CI_VREF@.
+     - vref_impedance and gain2_mismatch in CI: CI of 5497b15, vref_impedance at most 67.8 Ohm (slow_hot), gain2_mismatch worst -1.80 % of 40 samples.
 
 3. Faults found in the first cut
 --------------------------------
@@ -219,8 +219,8 @@ at crossings by three reviews. Their findings and what answers them:
        Vb = VDD and the gain-2 setting, with two own rows at every corner
        at the gain-1 limits.
      - stability_sweep, 13 settings a corner. Schematic at the five
-       corners: worst 0.25 dB and 5.0 %, each at gain 1. Extracted:
-       @CI_SWEEP@.
+       corners: worst 0.25 dB and 4.95 %, each at gain 1. Extracted:
+       CI of 5497b15, worst 0.28 dB and 5.42 %, each at gain 1 and fast_hot.
    * - DR-17
      - The step bench's 2 ns edge filtered the resonance (12 % against
        30 % with 1 ns at a cold fast crossing).

@@ -27,7 +27,7 @@ the serial port's own bench and flow, and the datasheet are not built yet
 Worst figure over the five sign-off corners. *Schematic* is `signoff sim
 signoff/forvel.toml ... --schematic` on the circuits of commit 843ce80
 (no wire loads); *extracted* is the drawn core extracted in the analog
-path, from the CI run of commit @CI_COMMIT@ (`.ci/run`, 2026-12-25). No
+path, from the CI run of commit 5497b15 (`.ci/run`, 2026-12-25). No
 figure here comes from a model.
 
 | Parameter | Schematic | Extracted | Worst at |
@@ -38,10 +38,10 @@ figure here comes from a model.
 | -3 dB bandwidth at gain 4 | 9.87 MHz or more | 9.71 MHz or more | slow_hot |
 | Gain-1 peaking | 0.25 dB at most | 0.28 dB at most | fast_hot |
 | Gain-1 step overshoot (0.1 ns edge) | 5.1 % at most | 5.6 % at most | fast_hot |
-| Worst peaking and overshoot over the whole Vb range | 0.25 dB, 4.9 % | @SWEEP_EXT_KEY@ | fast_hot |
+| Worst peaking and overshoot over the whole Vb range | 0.25 dB, 4.95 % | 0.28 dB, 5.42 % | fast_hot |
 | THD at 200 mVpp, gain 2, 1 MHz, 1.08 V | -34.6 dBc or better | -34.4 dBc or better | slow_cold |
-| Supply current at typical | @IDD_SCH_TYP@ mA | 0.656 mA | |
-| Test-mode gain-2 error | @FUNC_SCH_KEY@ | @FUNC_EXT_KEY@ | |
+| Supply current at typical | 0.680 mA | 0.656 mA | typical |
+| Test-mode gain-2 error | -1.24 % at worst | -1.25 % at worst | fast_hot |
 | Core area | | 55.7 x 49.0 um (2729 um2) | |
 
 ## 2. Block diagram
@@ -99,17 +99,59 @@ Each cell gives schematic / extracted:
 
 - schematic: `signoff sim signoff/forvel.toml BENCHES --corner typical,slow_cold,slow_hot,fast_hot,fast_cold --schematic --samples 0`
   on the circuits of commit 843ce80 (nominal devices, no wire loads);
-- extracted: the CI run of commit @CI_COMMIT@, whose `signoff run
+- extracted: the CI run of commit 5497b15, whose `signoff run
   signoff/forvel.toml` and `signoff run signoff/forvel_core.toml`
   simulate the drawn core's extracted netlist in the path. The circuits
   are those of 843ce80.
 
-A single figure is extracted only; the mismatch rows were run on the
-extracted core only, and the loop phase margin on the schematic only,
-since the gain-1 loop closes inside the drawn core, where a deck can't
-open it (gain1_loop rewires the core's blocks).
+A single figure stands where the bench holds no part of the core (the
+mid-rail, balance and impedance rows: one figure for both), for the
+mismatch rows (extracted core only) and for the loop phase margin
+(schematic only, since the gain-1 loop closes inside the drawn core, where
+a deck can't open it; gain1_loop rewires the core's blocks).
 
-@RESULTS_TABLE@
+| Row | Limit | typical | slow_cold | slow_hot | fast_hot | fast_cold |
+|---|---|---|---|---|---|---|
+| Test-mode gain-2 error, % (function_typical, function_corners) | -5 to 5 | -0.51 / -0.58 | -0.31 / -0.43 | -0.42 / -0.53 | -1.24 / -1.25 | -0.99 / -1.02 |
+| Gain at Vb = VDD (gain_max) | 4.0 or more | 8.26 / 8.40 | 7.36 / 7.46 | 4.56 / 4.62 | 7.00 / 7.12 | 14.48 / 14.74 |
+| -3 dB bandwidth at gain 4, MHz (bw_gain4) | 8 or more | 15.01 / 14.76 | 11.28 / 10.94 | 9.87 / 9.71 | 17.28 / 17.12 | 14.99 / 14.76 |
+| Gain-1 peaking, dB (peaking_gain1) | 1.2 at most | 0.14 / 0.17 | 0.05 / 0.07 | 0.12 / 0.15 | 0.25 / 0.28 | 0.07 / 0.10 |
+| Gain-1 step overshoot, % (overshoot_gain1) | 16 at most | 3.86 / 4.31 | 2.85 / 3.25 | 4.43 / 4.96 | 5.13 / 5.60 | 2.87 / 3.23 |
+| Gain-1 loop phase margin, deg (phase_margin_gain1), schematic | reported | 80.4 | 73.9 | 70.5 | 77.8 | 97.2 |
+| THD at 200 mVpp, gain 2, dBc (thd_gain2) | -30 at most | -36.9 / -36.7 | -34.6 / -34.4 | -36.0 / -35.9 | -35.7 / -35.5 | -35.1 / -34.9 |
+| Detector reading error, %, worst of 0.2, 0.35, 0.5 Vpp (detector) | -10 to 10 | -1.62 / -1.62 | +2.25 / +2.22 | -2.75 / -2.75 | -3.52 / -3.52 | +2.05 / +2.05 |
+| Supply current, mA (supply_current) | 0.9 at most, typical only | 0.680 / 0.656 | 0.268 / 0.250 | 0.394 / 0.379 | 1.159 / 1.136 | 1.306 / 1.269 |
+| Mid-rail step overshoot, % (vref_stability) | 16 at most | 3.46 | 4.05 | 1.25 | 5.04 | 0.02 |
+| Balance servo step overshoot, % (balance_stability) | 16 at most | 0.70 | 0.83 | 0.00 | 0.12 | 3.05 |
+| Power-up gain-2 error, % (startup) | -5 to 5 | -0.20 / -0.27 | -0.38 / -0.48 | +0.31 / +0.21 | -0.79 / -0.81 | -1.54 / -1.57 |
+| Gain-1 bandwidth, MHz (bw_gain1_stretch) | 50 or more, stretch | 87.1 / 83.3 | 63.4 / 60.5 | 71.3 / 68.2 | 107.4 / 102.5 | 73.8 / 71.1 |
+| Maximum gain, stretch (gain_max_stretch) | 4.7 or more, stretch | 8.26 / 8.40 | 7.36 / 7.46 | **4.56 / 4.62, missed** | 7.00 / 7.12 | 14.48 / 14.74 |
+| Gain-2 setting under mismatch, % (gain2_mismatch) | -5 to 5 | | worst -1.80 of 40 | | | |
+| Detector under mismatch, % (detector_mismatch) | -10 to 10 | worst -2.53 of 20 | not run | not run | not run | not run |
+| THD under mismatch, dBc (thd_mismatch) | -30 at most | | **worst -28.62 of 20, unmet** | | | |
+| Output offset at gain 4, mV (offset_mismatch) | -100 to 100 | see Mismatch | see Mismatch | see Mismatch | see Mismatch | -59.0, the worst of all 100 |
+| Model against transistors (model_agreement) | 0.5 dB | not built | | | | |
+| Serial port bench, reset, slack, routing (logic_*) | | not built | | | | |
+| Own: follower output impedance at 1 MHz, Ohm (vref_impedance) | 75 at most | 25.3 | 38.9 | 67.8 | 26.5 | 12.8 |
+| Own: worst peaking over the Vb range, dB (stability_peaking) | 1.2 at most | 0.14 / 0.17 | 0.05 / 0.07 | 0.12 / 0.15 | 0.25 / 0.28 | 0.07 / 0.10 |
+| Own: worst overshoot over the Vb range, % (stability_overshoot) | 16 at most | 3.84 / 4.28 | 3.05 / 3.48 | 4.33 / 4.86 | 4.95 / 5.42 | 2.88 / 3.23 |
+| Own: output after a wrong-key frame, mV (wrong_key_ignored) | 20 at most | 0.023 / 0.041 | 0.021 / 0.032 | 0.050 / 0.035 | 0.033 / 0.032 | 0.015 / 0.080 |
+| Own: layout rules, N+ far from a tie and wide-line gaps (core) | 0 | 0 / 0 | | | | |
+
+The schematic figures of the top_test rows (gain-2 error, detector,
+wrong key) and of the supply row come from `signoff sim
+signoff/forvel.toml top_test supply --corner
+typical,slow_cold,slow_hot,fast_hot,fast_cold --schematic --samples 0`, and
+the extracted supply figures outside typical from the same command
+without `--schematic`, both run on 2026-12-25 on the circuits of commit
+843ce80 (CI signs the supply row at typical only). Mid-rail, balance and
+impedance rows simulate benches that hold no part of the core, so
+schematic and extracted are the same figure. The offset row's worst
+sample is given in the table below, with its spread at each corner.
+`signoff run signoff/forvel.toml` names its rows "met on the schematic",
+since most of the path is schematic there; the core in those runs is the
+extracted netlist (its cells.spice holds the capacitors that Magic
+extracted), so the second figure of each cell is an extracted-core figure.
 
 The project adds rows of its own: the mid-rail follower's output
 impedance at 1 MHz under 75 Ohm (so that the gain element's return through
@@ -128,12 +170,12 @@ faster.
 The mismatch rows run on the extracted core with fixed seeds. Sample counts
 were chosen so that CI stays short, and each is enough for what it shows:
 
-| Row | Samples, corners | Result (CI run of @CI_COMMIT@) | Why the count is enough |
+| Row | Samples, corners | Result (CI run of 5497b15) | Why the count is enough |
 |---|---|---|---|
-| Gain-2 setting (specification) | 40, slow_cold | @MM_GAIN2@ | the specification's count; the error sits ten times its sigma inside the limit |
-| Detector reading at 200 and 500 mVpp | 10, five corners | @MM_DET@ | 100 samples in all; the reading's spread is a few times smaller than its 10 % limit, so ten a corner show the tail's distance |
-| THD at 200 mVpp, gain 2 | 20, slow_cold | @MM_THD@ (open) | the worst corner only; 20 samples are enough to show the row unmet |
-| Output offset at gain 4 | 20, five corners | @MM_OFF@ | the offset is a sum of Gaussian terms; 100 samples show its sigma to about 7 % |
+| Gain-2 setting (specification) | 40, slow_cold | worst -1.80 % (mean -0.31 %, sigma 0.62 %) | the specification's count; the limit sits 7.6 sigma from the mean |
+| Detector reading at 200 and 500 mVpp | 10 a level, typical only | worst -2.53 % (200 mVpp: mean -1.55 %, sigma 0.66 %; 500 mVpp: mean +0.40 %, sigma 0.26 %) | the 10 % limit sits 12.8 sigma from the mean at 200 mVpp; ten samples give sigma to within about 1.8 times at 95 % confidence, which still leaves 7 sigma. The other four corners were not run under mismatch; their nominal readings lie between -3.52 and +2.22 % |
+| THD at 200 mVpp, gain 2 | 20, slow_cold | worst -28.62 dBc (sample 3; mean -33.4, sigma 2.06 dBc; 1 of 20 outside) (open) | the worst corner only; 20 samples are enough to show the row unmet |
+| Output offset at gain 4 | 20 a corner, five corners | worst -59.0 mV (fast_cold, sample 11). Mean / sigma, mV: typical -12.0 / 15.0, slow_cold -3.8 / 12.5, slow_hot -2.6 / 13.6, fast_hot -20.1 / 18.0, fast_cold -27.5 / 17.8 | the offset is a sum of Gaussian terms; 20 samples give each corner's sigma to about 16 %. At fast_cold the 100 mV limit sits 4.1 sigma from the mean, 3.5 sigma with sigma 16 % higher |
 
 THD at gain 2 under mismatch is unmet after three recorded attempts
 (doc/failures.rst, entry 15): the element's third-order term (-35.5 dBc,
@@ -257,7 +299,7 @@ GDS. The core is 55.7 x 49.0 um (2729 um2).
 - tap1, TG1 and the M2 gate drawn side by side.
 
 `signoff run signoff/forvel_core.toml` checks DRC (0 errors), LVS (match)
-and extracts capacitance, in the CI run of @CI_COMMIT@. Two rules that
+and extracts capacitance, in the CI run of 5497b15. Two rules that
 the kit's deck leaves to the designer are measured by
 `scripts/layout_rules.py` (KLayout) on the drawn GDS, as a command bench
 with its own rows: N+ areas outside a well farther than 20 um from a
@@ -323,7 +365,42 @@ and 14.7 MHz at gain 4.
 
 ### CI
 
-@CI_TIMES@
+`.ci/run` on a clean clone of commit 5497b15 with an empty HOME, on
+8 cores, 2026-12-25: green, 13 min 33 s (91 min of CPU). It ran the 67
+unit tests, then the three configurations:
+
+| Configuration | Result | Time of the spec stage |
+|---|---|---|
+| signoff/forvel.toml | SIGNOFF OPEN: 19 of 25 items met, the six open ones are the rows of `signoff/pending`; planted fault caught | 475 s |
+| signoff/forvel_core.toml | SIGNOFF PASS: DRC 0 (6 s), LVS match, extraction, 7 of 7 rows, planted fault caught, area 2729.1 um2 | 33 s |
+| signoff/forvel_crossings.toml | SIGNOFF PASS: 4 of 4 rows at nine corners | 297 s |
+
+Bench times in that run, read from the modification times of each run
+folder's deck and log (so approximate; every ngspice run on one thread):
+
+| Configuration, bench | Runs | Longest run, s | Sum, s |
+|---|---|---|---|
+| forvel, top_test | 20 | 107 | 1888 |
+| forvel, thd | 25 | 29 | 615 |
+| forvel, stability_sweep | 5 | 126 | 591 |
+| forvel, offset | 100 | 4.7 | 236 |
+| forvel, gain1_step | 5 | 31.5 | 146 |
+| forvel, powerup | 5 | 27 | 122 |
+| forvel, detector | 20 | 7.6 | 116 |
+| forvel, balance_step | 5 | 3.4 | 16 |
+| forvel, gain2_mc | 40 | 0.7 | 13 |
+| forvel, other benches | | 3.4 or less | |
+| forvel_crossings, stability_sweep | 9 | 153 | 1277 |
+| forvel_crossings, gain1_step | 9 | 35 | 300 |
+| forvel_crossings, gain1_ac | 9 | 0.6 | 4 |
+| forvel_core, gain1_step | 5 | 29 | 143 |
+| forvel_core, bw_gain4 | | | 10 |
+| forvel_core, gain1_ac | | | 5.5 |
+| forvel_core, gain_max | | | 3.5 |
+| forvel_core, layout_rules | | | 1.2 |
+
+The whole-circuit bench top_test is the longest single run; it runs at
+three levels at each corner and no planted fault reruns it.
 
 ## 9. Documents
 
