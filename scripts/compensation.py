@@ -109,10 +109,14 @@ def operating_point(corner):
     return values
 
 
+def degeneration(op, device):
+    """Factor 1 + (gm + gmb) Rs by which Rs divides a device's gm and gds."""
+    return 1 + (op[f"{device}_gm"] + op[f"{device}_gmb"]) * op["r_s"]
+
+
 def effective_gm(op, device):
     """Transconductance of a degenerated device, seen from its gate."""
-    gm, gmb = op[f"{device}_gm"], op[f"{device}_gmb"]
-    return gm / (1 + (gm + gmb) * op["r_s"])
+    return op[f"{device}_gm"] / degeneration(op, device)
 
 
 def peaking_db(q):
@@ -124,7 +128,7 @@ def poles(op, gain=1.0):
     eg = 1 / gain
     R_M, C_M = op["r_m"], op["c_m"]
     gm2 = effective_gm(op, "xm2")
-    r_k = 1 / (op["xm1_gds"] / (1 + (op["xm1_gm"] + op["xm1_gmb"]) * op["r_s"]) + op["xm3_gds"])
+    r_k = 1 / (op["xm1_gds"] / degeneration(op, "xm1") + op["xm3_gds"])
     c_k = op["xm5_cgg"] + op["xm6_cgg"] + 10e-15
     r_o = 1 / (op["xm5_gds"] + op["xm6_gds"])
     a = (op["xm5_gm"] + op["xm6_gm"]) * r_o
