@@ -104,8 +104,10 @@ the current circuits.
      - Register loads on the rising edge of csn after exactly eight bits
        with the key; rst_n clears it at once.
      - top_test drives a wrong-key frame first (wrong_key_ignored row:
-       CI of 5497b15, at most 0.080 mV against 20 mV, fast_cold). The logic bench with short, long and double frames is
-       not built yet and stands in signoff/pending.
+       CI of 5497b15, at most 0.080 mV against 20 mV, fast_cold).
+       logic_bench drives short, long, wrong-key and double frames
+       (failures, CI), and the planted fault ctl_load_on_eighth_edge
+       must be caught by it.
    * - DR-10
      - Maximum gain sized at the wrong corner.
      - serious
@@ -267,6 +269,46 @@ at crossings by three reviews. Their findings and what answers them:
        README: at gain 2 and slow_cold -34.4 dBc at 200 mVpp and
        -24.7 dBc at 500 mVpp. The README states the output swing at which
        the specification's THD holds.
+   * - DR-21
+     - At the maximum gain the mid-rail follower dominates the output
+       noise through the element's return.
+     - moderate
+     - Noise reported against Vb in the datasheet from .noise, with the
+       kit's rppd shown to make noise in the same bench. vref is not
+       filtered yet (signoff/pending, vref_filter).
+     - noise bench at the five corners in CI (noise_max_gain and
+       noise_gain1 rows, reported), plotted in doc/datasheet.rst,
+       section 6.
+   * - DR-22
+     - The control register has no power-on state, so a block with rst_n
+       tied high can start in a test mode.
+     - serious
+     - rst_n must be held low through power-up (pin table of the
+       datasheet). The bit counter is cleared while csn is high, and a
+       flag set by the falling edge of csn enables the load, so every
+       state leaves its unknowns on the next good frame.
+     - logic_reset (unknown_outputs, CI) and the logic_bench case that
+       starts with no reset (failures, CI).
+   * - DR-23
+     - A frame cut by rst_n could still load when eight good bits
+       followed in the same csn-low window.
+     - minor
+     - rst_n clears the flag that enables the load, and only the next
+       falling edge of csn sets it again.
+     - logic_bench cases with rst_n asserted mid-frame, while csn is low
+       and across the csn rise (failures, CI); the broken copy
+       tests/cases/broken_rtl/cut_frame_loads.patch is caught by the
+       bench (make unit).
+   * - DR-24
+     - Supply ripple reaches the output multiplied by R1 G, because the
+       feedback returns to vref at half the supply.
+     - moderate
+     - PSRR reported at gains 1 and 4 in the datasheet. The RC filter
+       ahead of the follower is not added yet, because its time constant
+       would also slow vref at power-up, which the start-up row would have
+       to be run against again (signoff/pending, vref_filter).
+     - psrr bench at the five corners in CI (psrr_gain1 and psrr_gain4
+       rows, reported), plotted in doc/datasheet.rst, section 6.
 
 4. Review of the amplifier structure
 ------------------------------------

@@ -233,3 +233,55 @@ and so four times the M2 gate capacitance on the feedback node that the
 gain-1 rows can least afford (DR-19), or a gain element with more
 overdrive at gain 2, which the maximum gain at slow_hot does not allow.
 The row stays in signoff/pending with its best figure.
+
+16. Model element law without upward curvature
+----------------------------------------------
+
+The first conductance law of the model, the EKV triode conductance with a
+mobility term held positive, fitted the element's NMOS with a worst gain
+error of 1.8 % below a gain of 5 at fast_cold and fitted the mobility term
+to zero. Over the element's overdrive range the kit's 2 um devices rise
+faster than linearly with overdrive. Letting the term go negative brought
+the worst error to 1.0 % (fast_cold) and 0.4 % (typical), from the model
+bench's block runs at those corners.
+
+17. Model balance servo as a clipped gate voltage
+-------------------------------------------------
+
+The servo was first modelled as the balance of the two laws, with vbp
+clipped softly at a fitted floor. Near the rail the servo loses loop gain
+gradually, so the PMOS conductance falls to 0.77 times the NMOS's at
+fast_cold, and the clipped gate missed it by up to 2.4 % of gain. The servo
+is now a copy ratio with a soft conductance limit (copy / (1 + (copy /
+limit)^knee)^(1/knee)), which left 1.7 % at fast_cold. vbp is still given,
+as an observation, through the PMOS law.
+
+18. Model gain wrong at its first point
+---------------------------------------
+
+The model's first comparison point read 1.333 against 1.252 for the
+transistors at typical, while the others agreed within 0.1 dB. The input
+high-pass started with an uncharged capacitor, so the 0.6 V step at time
+zero left a 70 mV tail after 12 us that leaked into the tone's DFT. The
+coupling capacitor now starts charged to the first input level.
+
+19. Model gain 1.7 % high at gain 4
+-----------------------------------
+
+With only the element, R1 and the amplifier's loop gain, the model read
+3.94 against 3.88 for the transistors at gain 4 (typical, schematic). The
+element returns its current through the mid-rail follower, whose 25 Ohm
+at 1 MHz is in series with 1/G. The model now takes the follower's
+impedance from a block run and puts it in the return.
+
+20. Serial port start marks never leave the unknown state
+---------------------------------------------------------
+
+The restart marks of the earlier serial port (a mark set on the falling
+edge of csn as the inverse of the mark seen by sclk) stay unknown forever
+in Icarus when rst_n is never asserted, and in silicon they power up at
+random, so the first frame after power-up could be miscounted. The bit
+counter is now cleared while csn is high, and the load is enabled by a
+flag that the falling edge of csn sets and rst_n clears. The broken copy
+tests/cases/broken_rtl/start_flags_unknown.patch keeps the old scheme, and
+the logic bench catches it.

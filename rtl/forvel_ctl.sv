@@ -20,33 +20,30 @@ module forvel_ctl (
 
     logic [7:0] shift;
     logic [3:0] count;
-    logic       start_mark;
-    logic       start_seen;
+    logic       intact;
     logic [3:0] control;
 
-    // ---------------------------------------------------------------- frame start
-    // Nothing that the capture reads may change on the rising edge of csn. The
-    // restart is therefore a mark set on the falling edge and taken over by the
-    // first sclk edge, since a counter cleared by csn high would race the capture.
-    always_ff @(negedge csn or negedge rst_n)
-        if (!rst_n) start_mark <= 1'b0;
-        else        start_mark <= ~start_seen;
-
     // ---------------------------------------------------------------- shift and count
-    always_ff @(posedge sclk or negedge rst_n)
-        if (!rst_n) begin
-            shift      <= '0;
-            count      <= '0;
-            start_seen <= 1'b0;
-        end else if (!csn) begin
-            shift      <= {shift[6:0], sdi};
-            start_seen <= start_mark;
-            if (start_seen != start_mark) count <= 4'd1;
-            else if (count != SATURATED)  count <= count + 4'd1;
-        end
+    // csn high clears the count asynchronously, so every frame counts from
+    // zero whatever state the counter powered up in. The load on the rising
+    // edge of csn still reads the old count, because the clear-to-Q delay of
+    // the counter is a hold path into the register and is timed as one.
+    always_ff @(posedge sclk or posedge csn)
+        if (csn)                     count <= '0;
+        else if (count != SATURATED) count <= count + 4'd1;
+
+    always_ff @(posedge sclk)
+        if (!csn) shift <= {shift[6:0], sdi};
+
+    // ---------------------------------------------------------------- frame start
+    // Set when csn falls and cleared by rst_n, so a frame that a reset cuts
+    // can't load even if eight good bits follow in the same csn-low window.
+    always_ff @(negedge csn or negedge rst_n)
+        if (!rst_n) intact <= 1'b0;
+        else        intact <= 1'b1;
 
     // ---------------------------------------------------------------- load
-    wire frame_good = start_seen == start_mark && count == FRAME && shift[7:4] == KEY;
+    wire frame_good = intact && count == FRAME && shift[7:4] == KEY;
 
     always_ff @(posedge csn or negedge rst_n)
         if (!rst_n)          control <= '0;

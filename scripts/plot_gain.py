@@ -6,6 +6,7 @@
 import argparse
 import re
 import sys
+import tempfile
 from pathlib import Path
 
 import matplotlib
@@ -20,6 +21,7 @@ def main():
     parser.add_argument("folder", type=Path, help="run folder of the gain_sweep bench")
     parser.add_argument("--output", type=Path, required=True)
     parser.add_argument("--title", default="")
+    parser.add_argument("--model", type=Path, help="model parameters fitted at the same corner (forvel_model.par)")
     args = parser.parse_args()
 
     log = (args.folder / "run.log").read_text()
@@ -41,7 +43,16 @@ def main():
     response.legend(fontsize=6, ncol=2, title="Vb", title_fontsize=7)
 
     vb, gain, bandwidth = (numpy.array(column, dtype=float) for column in zip(*summary))
-    control.plot(vb, gain, "o-", markersize=3, label="gain at 1 MHz")
+    control.plot(vb, gain, "o-", markersize=3, label="transistors")
+    if args.model:
+        sys.path.insert(0, str(Path(__file__).resolve().parent))
+        import model
+        vdd = model.corner_supply(args.model)
+        with tempfile.TemporaryDirectory() as folder:
+            gains, _ = model.run_model(Path(folder), args.model.resolve(),
+                                       [(vdd, value, 0, 0, 1e6) for value in vb])
+        control.plot(vb, gains, "-", color="tab:green", linewidth=1, label="model")
+        control.legend(fontsize=7, loc="upper left")
     control.set_xlabel("Vb (V)")
     control.set_ylabel("gain")
     control.grid(True, linewidth=0.3)

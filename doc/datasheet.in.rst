@@ -1,0 +1,208 @@
+.. Template of doc/datasheet.rst. make datasheet fills the @NAME@ fields
+.. from the sign-off runs and writes the plots; edit this file, not the output.
+
+================
+Forvel datasheet
+================
+
+Variable-gain amplifier for oscillator amplitude control, IHP SG13G2.
+
+Every figure below comes from the sign-off runs of commit @COMMIT@
+(``make test``, then ``make datasheet``). Figures of the drawn core are
+given as schematic / extracted. All other figures are simulated with the
+extracted core in the analog path and the other blocks as schematics. The
+model's figures are marked as such.
+
+1. Description
+==============
+
+Forvel is a continuously variable-gain amplifier for the amplitude-control
+loop of a sensor excitation oscillator. One control voltage, Vb, sets the
+gain from 1.0 at Vb = 0 to above 4 at Vb = VDD, and the amplifier is stable
+at every setting. It uses the bias-free positive-feedback structure of
+Sotner et al. ("Study of Small-signal Model of Simple CMOS Amplifier with
+Instability Compensation of Positive Feedback Loop"): two NMOS
+transconductors with rppd source degeneration, a PMOS mirror, a CMOS
+inverter as output stage and a series Rm-Cm network at the high-impedance
+node. The gain is 1 + R1 G, where G is the conductance of a balanced
+NMOS-PMOS triode pair driven from Vb, whose PMOS gate is set by a balance
+servo. A three-wire serial port puts the block into a production test
+mode in which a tester drives a tone and reads the gain as DC levels.
+
+2. Block diagram
+================
+
+The analog path and the serial port are connected as shown below.
+
+::
+
+   in  --Cc--+--TG--+--Rin/Cin--> M1 --+   vb -----> gain element NMOS gate
+   tin --Cc--+--TG--+             Rs1  |   balance servo --> vbp (PMOS gate)
+                                       +--> node Z --+--> inverter --+-------------> out
+                      Rs2 -- M2 <------+   Rm--Cm ---+               +-- R1 || Cff --> tap1 -- NMOS || PMOS -- vref
+                             ^                                       +-- R1' --> tap2 -- R2' -- vref
+                             +-- TG1 <- tap1, TG2 <- tap2            +-- Cc --> peak detector --+--TG--> atb
+   vdd -- rppd string -- vhi, vmid, vlo, vdet --> mid-rail follower --> vref     replica ----+  (and vref)
+   sclk sdi csn rst_n --> serial port --> tin_sel, gain2, atb_sel
+
+3. Pins and registers
+=====================
+
+The block has the pins listed below.
+
++--------+-----------+----------------------------------------------------------------------+
+| Pin    | Direction | Function                                                             |
++========+===========+======================================================================+
+| vdd    | supply    | 1.08 to 1.32 V                                                       |
++--------+-----------+----------------------------------------------------------------------+
+| vss    | supply    | ground                                                               |
++--------+-----------+----------------------------------------------------------------------+
+| in     | input     | signal input, AC-coupled through 8 pF, from a 50 Ohm source          |
++--------+-----------+----------------------------------------------------------------------+
+| tin    | input     | test tone input, coupled like in                                     |
++--------+-----------+----------------------------------------------------------------------+
+| vb     | input     | gain control, 0 V for gain 1, VDD for the maximum gain               |
++--------+-----------+----------------------------------------------------------------------+
+| out    | output    | mid-rail output for 2 pF with 10 kOhm to mid-rail                    |
++--------+-----------+----------------------------------------------------------------------+
+| atb    | output    | analog test bus, for a DC meter of 1 GOhm or more and 10 pF or less  |
++--------+-----------+----------------------------------------------------------------------+
+| sclk   | input     | serial clock, up to 10 MHz, sdi sampled on its rising edge           |
++--------+-----------+----------------------------------------------------------------------+
+| sdi    | input     | serial data, MSB first                                               |
++--------+-----------+----------------------------------------------------------------------+
+| csn    | input     | frame select, active low; the register loads on its rising edge      |
++--------+-----------+----------------------------------------------------------------------+
+| rst_n  | input     | clears the control register at once, active low                      |
++--------+-----------+----------------------------------------------------------------------+
+
+rst_n must be held low while VDD ramps up and until it is within its
+operating range. Without this reset the control register powers up in an
+unknown state, which can select a test mode, until the first valid frame
+is loaded. A frame has eight bits, and the upper four must be the key
+1010. The register takes the lower four bits on the rising edge of csn,
+and only when exactly eight bits were clocked in that csn-low window, the
+key matched and rst_n was not asserted during the window. The register
+bits are listed below.
+
++-----+---------+----------------------+------------------------------+
+| Bit | Name    | 0                    | 1                            |
++=====+=========+======================+==============================+
+| 0   | tin_sel | input from in        | input from tin               |
++-----+---------+----------------------+------------------------------+
+| 1   | gain2   | gain set by Vb       | fixed gain 2 (rppd R1'/R2')  |
++-----+---------+----------------------+------------------------------+
+| 3:2 | atb_sel | 00 open, 01 detector | 10 replica, 11 vref          |
++-----+---------+----------------------+------------------------------+
+
+4. Operating conditions
+=======================
+
+The block is signed off at the five corners below. Rows that the
+specification sets at 1.08 V run at 1.08 V at every corner.
+
++-----------+-----+--------+--------+----------------+
+| Corner    | MOS | VDD    | Temp   | Passives       |
++===========+=====+========+========+================+
+| typical   | tt  | 1.20 V | 27 C   | typical        |
++-----------+-----+--------+--------+----------------+
+| slow_cold | ss  | 1.08 V | -40 C  | high           |
++-----------+-----+--------+--------+----------------+
+| slow_hot  | ss  | 1.08 V | 125 C  | low resistors  |
++-----------+-----+--------+--------+----------------+
+| fast_hot  | ff  | 1.32 V | 125 C  | low            |
++-----------+-----+--------+--------+----------------+
+| fast_cold | ff  | 1.32 V | -40 C  | high           |
++-----------+-----+--------+--------+----------------+
+
+5. Electrical characteristics
+=============================
+
+The table gives each row of the specification and the project's own rows
+at the five corners. Where a row holds at several levels or mismatch
+samples, the range is given. Rows of the drawn core read schematic /
+extracted.
+
+@ELECTRICAL@
+
+6. Typical performance curves
+=============================
+
+Gain against frequency at eleven Vb settings, and gain at 1 MHz against Vb
+from the transistors (extracted core) with the model's curve, at typical:
+
+.. image:: datasheet/gain_typical.png
+
+Gain at 1 MHz against Vb at the five corners (extracted core):
+
+.. image:: datasheet/gain_corners.png
+
+Output step at gain 1 at the five corners, from the overshoot bench
+(extracted core, 0.1 ns input edge):
+
+.. image:: datasheet/step_gain1.png
+
+THD at gain 2 set by Vb and 1.08 V against output level, and the
+detector's reading error against output level at typical (schematic
+blocks with the extracted core):
+
+.. image:: datasheet/thd_detector.png
+
+Input-referred noise from 0.1 to 10 MHz against Vb at the five corners,
+and the noise densities at typical, from ``.noise``. The kit's rppd
+resistors make thermal noise in these runs (12.8 nV/rtHz for 10 kOhm at
+typical, printed by the noise bench). Most of the output noise at high gain
+comes from the mid-rail follower through the element's return.
+
+.. image:: datasheet/noise.png
+
+Supply to output gain at gains 1 and 4. The feedback returns to vref,
+which is half the supply, so supply ripple below the divider's filter
+corner reaches the output multiplied by R1 G at high gain.
+
+.. image:: datasheet/psrr.png
+
+7. Test mode
+============
+
+In test mode the tester selects tin (tin_sel), the fixed gain 2 (gain2)
+and the test bus source (atb_sel). The detector reading is s (rep - det)
+with s = 1.18, rep read first and det after the detector is selected. It
+estimates the peak amplitude of the output. The whole circuit, with the
+serial port as SystemVerilog in ngspice, is held to the function and
+detector rows of section 5. The serial port's own figures are below.
+
+@LOGIC@
+
+8. Real-number model
+====================
+
+model/forvel_model.sv is a real-number SystemVerilog model of the analog
+path. Its parameters are fitted at each corner from block runs: the
+element's conductance against Vb from a DC sweep with its balance servo,
+the amplifier's open loop at two loads, R1, the gain-2 resistors, the
+input coupling and the follower's impedance. The table gives the model's
+gain at 1 MHz against the transistors' whole analog path at four Vb
+points (gains near 1.25, 2, 3 and 4), none of them a fit point.
+
+@MODEL@
+
+9. Layout
+=========
+
+The core (amplifier, gain element, attenuator, gain-2 resistors and the
+four transmission gates) is drawn in Magic from the kit's generators. Its
+area is @AREA@ um2, with zero DRC errors and an LVS match in the sign-off
+run. The sign-off verdicts of the three configurations are listed below.
+
+@VERDICTS@
+
+.. image:: forvel_core_layout.png
+
+10. Open items
+==============
+
+The items below stand in signoff/pending. A row that three recorded
+attempts show out of reach is printed as unmet with its best figure.
+
+@OPEN@

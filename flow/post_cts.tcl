@@ -1,0 +1,11 @@
+# ------------------------------------------------------------------------
+# post_cts.tcl   timing repair over the built clock tree
+# ------------------------------------------------------------------------
+
+set ::clock_tree_built 1
+source $::env(FORVEL_SDC)
+
+repair_timing_helper
+
+detailed_placement
+check_placement -verbose

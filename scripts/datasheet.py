@@ -1,0 +1,310 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------
+# datasheet.py   datasheet from the sign-off runs and the plots
+# ------------------------------------------------------------------------
+
+import argparse
+import csv
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy  # noqa: E402
+
+ROOT    = Path(__file__).resolve().parent.parent
+CORNERS = ["typical", "slow_cold", "slow_hot", "fast_hot", "fast_cold"]
+CORE    = ["gain_max", "bw_gain4", "peaking_gain1", "overshoot_gain1", "bw_gain1_stretch"]
+LEVELS  = ["0.2", "0.3", "0.4", "0.5"]
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- sign-off results
+def values(path):
+    """{(row, where): (value, unit, netlist)} from a values.csv that signoff leaves."""
+    if not path.exists():
+        raise DatasheetError(f"missing {path}: run the sign-off first")
+    table = {}
+    with path.open() as handle:
+        for line in csv.DictReader(handle):
+            table[(line["row"], line["where"])] = (float(line["value"]), line["unit"], line["netlist"])
+    if not table:
+        raise DatasheetError(f"{path} holds no value")
+    return table
+
+
+def verdict(path):
+    if not path.exists():
+        raise DatasheetError(f"missing {path}")
+    report = json.loads(path.read_text())
+    return report["verdict"], report
+
+
+def limits():
+    """Rows of the locked and own limits, in the order written."""
+    rows = []
+    for name in ("forvel.limits.toml", "forvel.toml", "forvel_stability.toml"):
+        text = (ROOT / "signoff" / name).read_text()
+        for block in re.split(r"^\[\[spec\]\]\s*$", text, flags=re.M)[1:]:
+            block = re.split(r"^\[", block, flags=re.M)[0]
+            fields = dict(re.findall(r'^(\w+)\s*=\s*(.+?)\s*$', block, flags=re.M))
+            rows.append({key: value.strip('"') for key, value in fields.items()})
+    return rows
+
+
+def bound(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"{row['min']} min")
+    if "max" in row:
+        parts.append(f"{row['max']} max")
+    if row.get("stretch") == "true" and not parts:
+        return "reported"
+    return ", ".join(parts) + (" (stretch)" if row.get("stretch") == "true" else "")
+
+
+def cell(table, row, corner):
+    matches = [value for (name, where), value in table.items() if name == row and where.startswith(corner)]
+    if not matches:
+        return None
+    numbers = [value[0] for value in matches]
+    return min(numbers, key=lambda number: number) if len(numbers) == 1 else (min(numbers), max(numbers))
+
+
+def text(value):
+    if value is None:
+        return "--"
+    if isinstance(value, tuple):
+        return f"{value[0]:.3g} to {value[1]:.3g}"
+    return f"{value:.3g}"
+
+
+def grid(header, rows):
+    widths = [max(len(str(line[index])) for line in [header] + rows) for index in range(len(header))]
+    rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
+    lines = [rule, "| " + " | ".join(str(item).ljust(width) for item, width in zip(header, widths)) + " |",
+             rule.replace("-", "=")]
+    for line in rows:
+        lines += ["| " + " | ".join(str(item).ljust(width) for item, width in zip(line, widths)) + " |", rule]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- plots
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def sweep_summary(folder):
+    log = (folder / "run.log").read_text()
+    found = re.findall(r"vb (\S+) V: gain at 1 MHz (\S+), bandwidth (\S+) Hz", log)
+    if not found:
+        raise DatasheetError(f"{folder} holds no gain sweep")
+    return numpy.array(found, dtype=float)
+
+
+def plot_corners(sims, output):
+    figure, axis = plt.subplots(figsize=(5, 3.4))
+    for corner in CORNERS:
+        table = sweep_summary(sims / "gain_sweep" / "spec" / "gain_sweep" / corner)
+        axis.plot(table[:, 0], table[:, 1], "o-", markersize=3, label=corner)
+    axis.axhline(4, color="gray", linewidth=0.6, linestyle="--")
+    axis.set_xlabel("Vb (V)")
+    axis.set_ylabel("gain at 1 MHz")
+    axis.set_ylim(0.8, 10)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7)
+    save(figure, output)
+
+
+def plot_step(runs, output):
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        table = numpy.loadtxt(runs / "forvel" / "spec" / "gain1_step" / corner / "gain1_step.dat", ndmin=2)
+        time, out = table[:, 0], table[:, 1]
+        start, end = out[0], out[-1]
+        axis.plot(time * 1e9, (out - start) / (end - start), linewidth=1, label=corner)
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("output step, normalised")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7)
+    save(figure, output)
+
+
+def run_folder(folder, corner, level, name):
+    found = sorted(folder.glob(f"{corner}_*vout_pp_{level}*/{name}"))
+    if len(found) != 1:
+        raise DatasheetError(f"{len(found)} runs of {corner} at {level} Vpp in {folder}")
+    return found[0].read_text()
+
+
+def plot_levels(sims, output):
+    figure, (distortion, detector) = plt.subplots(1, 2, figsize=(8, 3.2))
+    for corner in ("typical", "slow_cold"):
+        levels, thd = [], []
+        for level in LEVELS:
+            log = run_folder(sims / "thd" / "spec" / "thd", corner, level, "post.log")
+            found = re.findall(r"^thd_dbc = (\S+)", log, re.M)
+            if found:
+                levels.append(float(level))
+                thd.append(float(found[-1]))
+        distortion.plot(levels, thd, "o-", markersize=3, label=corner)
+    distortion.axhline(-30, color="gray", linewidth=0.6, linestyle="--")
+    distortion.set_xlabel("output (Vpp)")
+    distortion.set_ylabel("THD at gain 2, 1.08 V (dBc)")
+    distortion.grid(True, linewidth=0.3)
+    distortion.legend(fontsize=7)
+
+    levels, error = [], []
+    for level in LEVELS:
+        log = run_folder(sims / "detector" / "spec" / "detector", "typical", level, "run.log")
+        found = re.findall(r"^reading_error_pct = (\S+)", log, re.M)
+        if found:
+            levels.append(float(level))
+            error.append(float(found[-1]))
+    detector.plot(levels, error, "o-", markersize=3, label="typical")
+    for limit in (-10, 10):
+        detector.axhline(limit, color="gray", linewidth=0.6, linestyle="--")
+    detector.set_xlabel("output (Vpp)")
+    detector.set_ylabel("detector reading error (%)")
+    detector.grid(True, linewidth=0.3)
+    save(figure, output)
+
+
+def noise_summary(folder):
+    log = (folder / "run.log").read_text()
+    found = re.findall(r"vb (\S+) V: output noise (\S+) uV rms, input-referred (\S+) uV rms", log)
+    if not found:
+        raise DatasheetError(f"{folder} holds no noise sweep")
+    return numpy.array(found, dtype=float)
+
+
+def plot_noise(runs, output):
+    figure, (total, density) = plt.subplots(1, 2, figsize=(8, 3.2))
+    for corner in CORNERS:
+        table = noise_summary(runs / "forvel" / "spec" / "noise" / corner)
+        total.plot(table[:, 0], table[:, 2], "o-", markersize=3, label=corner)
+    total.set_xlabel("Vb (V)")
+    total.set_ylabel("input noise, 0.1-10 MHz (uV rms)")
+    total.grid(True, linewidth=0.3)
+    total.legend(fontsize=7)
+    folder = runs / "forvel" / "spec" / "noise" / "typical"
+    for index, label in ((0, "gain 1"), (10, "Vb at the supply")):
+        table = numpy.loadtxt(folder / f"noise_{index}.dat", ndmin=2)
+        density.loglog(table[:, 0], table[:, 3] * 1e9, linewidth=1, label=f"input, {label}")
+        density.loglog(table[:, 0], table[:, 1] * 1e9, linewidth=1, linestyle="--", label=f"output, {label}")
+    density.set_xlabel("frequency (Hz)")
+    density.set_ylabel("noise density (nV/rtHz), typical")
+    density.grid(True, which="both", linewidth=0.3)
+    density.legend(fontsize=6)
+    save(figure, output)
+
+
+def plot_psrr(runs, output):
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for corner in ("typical", "slow_cold"):
+        for gain in ("1", "4"):
+            table = numpy.loadtxt(runs / "forvel" / "spec" / "psrr" / corner / f"psrr_gain{gain}.dat", ndmin=2)
+            axis.semilogx(table[:, 0], 20 * numpy.log10(table[:, 1]), linewidth=1,
+                          label=f"gain {gain}, {corner}")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("supply to output (dB)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7)
+    save(figure, output)
+
+
+# ---------------------------------------------------------------- document
+def main():
+    parser = argparse.ArgumentParser(description="Build the datasheet from sign-off runs.")
+    parser.add_argument("--runs", type=Path, default=ROOT / "build" / "signoff")
+    parser.add_argument("--sims", type=Path, default=ROOT / "build" / "sim" / "datasheet")
+    parser.add_argument("--template", type=Path, default=ROOT / "doc" / "datasheet.in.rst")
+    parser.add_argument("--output", type=Path, default=ROOT / "doc" / "datasheet.rst")
+    parser.add_argument("--plots", type=Path, default=ROOT / "doc" / "datasheet")
+    args = parser.parse_args()
+
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    whole = values(args.runs / "forvel" / "spec" / "values.csv")
+    core = values(args.runs / "forvel_core" / "spec" / "values.csv")
+    schematic = {}
+    for bench in ("gain_max", "bw_gain4", "gain1_ac", "gain1_step"):
+        schematic.update(values(args.sims / "schematic" / bench / "spec" / "values.csv"))
+
+    # electrical characteristics
+    rows = []
+    for row in limits():
+        name = row["name"]
+        if name in CORE:
+            line = [f"{text(cell(schematic, name, corner))} / {text(cell(core, name, corner))}" for corner in CORNERS]
+        else:
+            line = [text(cell(whole, name, corner)) for corner in CORNERS]
+        if all(item in ("--", "-- / --") for item in line):
+            continue
+        rows.append([row.get("about", name).replace("|", "/"), bound(row), row.get("unit", "")] + line)
+    electrical = grid(["Parameter", "Limit", "Unit"] + CORNERS, rows)
+
+    model_rows = [[f"{corner}", text(cell(whole, "model_agreement", corner))] for corner in CORNERS]
+    model_table = grid(["Corner", "Model against transistors, worst of four Vb points (dB)"], model_rows)
+
+    logic_rows = [[name, text(cell(whole, name, "typical"))]
+                  for name in ("logic_bench", "logic_reset", "logic_slack", "logic_routing")]
+    logic_table = grid(["Row", "Figure"], logic_rows)
+
+    verdicts = []
+    for name in ("forvel", "forvel_core", "forvel_crossings"):
+        result, report = verdict(args.runs / name / "report.json")
+        verdicts.append([f"signoff/{name}.toml", result.replace("SIGNOFF ", "")])
+    _, core_report = verdict(args.runs / "forvel_core" / "report.json")
+    area = core_report["figures"].get("forvel_core.area_um2")
+    pending = [line.split(None, 1) for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.strip()]
+    open_table = grid(["Item", "State"], [[key, reason] for key, reason in pending])
+
+    # plots
+    args.plots.mkdir(parents=True, exist_ok=True)
+    plot_corners(args.sims, args.plots / "gain_corners.png")
+    plot_step(args.runs, args.plots / "step_gain1.png")
+    plot_levels(args.sims, args.plots / "thd_detector.png")
+    plot_noise(args.runs, args.plots / "noise.png")
+    plot_psrr(args.runs, args.plots / "psrr.png")
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "plot_gain.py"),
+                             str(args.sims / "gain_sweep" / "spec" / "gain_sweep" / "typical"),
+                             "--model", str(args.runs / "forvel" / "spec" / "model" / "typical" / "forvel_model.par"),
+                             "--output", str(args.plots / "gain_typical.png"),
+                             "--title", "extracted core and model, typical"])
+    if result.returncode != 0:
+        raise DatasheetError("plot_gain.py failed")
+
+    document = args.template.read_text()
+    fills = {
+        "COMMIT": commit,
+        "ELECTRICAL": electrical,
+        "MODEL": model_table,
+        "LOGIC": logic_table,
+        "VERDICTS": grid(["Configuration", "Verdict"], verdicts),
+        "AREA": f"{area:.0f}" if area else "--",
+        "OPEN": open_table,
+    }
+    for key, value in fills.items():
+        document = document.replace(f"@{key}@", value)
+    leftover = re.findall(r"@[A-Z]+@", document)
+    if leftover:
+        raise DatasheetError(f"unfilled fields in the template: {leftover}")
+    args.output.write_text(document)
+    print(f"wrote {args.output} from the runs in {args.runs} at commit {commit}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (DatasheetError, OSError, ValueError, KeyError) as error:
+        sys.exit(f"datasheet: {error}")

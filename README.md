@@ -18,9 +18,13 @@ and reads the gain as DC levels on the test bus atb.
 The core (amplifier, gain element, attenuator, gain-2 resistors and the
 four transmission gates) is drawn, checked and extracted; every other
 block is transistors on the kit as a schematic, and the serial port runs
-as SystemVerilog in the whole-circuit testbench. The real-number model,
-the serial port's own bench and flow, and the datasheet are not built yet
-(`signoff/pending`).
+as SystemVerilog in the whole-circuit testbench. A real-number
+SystemVerilog model of the analog path (`model/forvel_model.sv`) takes its
+parameters from block runs at each corner and is compared with the
+transistors. The serial port has its own self-checking testbench, a reset
+test and a run through the kit's OpenROAD flow. The datasheet,
+`doc/datasheet.rst`, is built by `make datasheet` from the sign-off runs;
+this README keeps the results and how they were obtained.
 
 ## 1. Key parameters
 
@@ -330,26 +334,37 @@ part of the fixture, as they do the source and the load.
 ## 8. Use
 
 The project needs the sign-off command `signoff`, ngspice 45, Icarus Verilog
-13, Magic, KLayout's Python module and the IHP SG13G2 kit under
-`$PDK_ROOT`, all on the machine. Only a run whose last line is SIGNOFF PASS
-is signed off. SIGNOFF OPEN means that all that failed is on the pending
-list, `signoff/pending`.
+13, Magic, KLayout's Python module, OpenROAD with OpenROAD-flow-scripts
+under `$FLOW_HOME` and Yosys, and the IHP SG13G2 kit under `$PDK_ROOT`, all
+on the machine, and matplotlib for the plots. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on
+the pending list, `signoff/pending`.
 
-Run the tests (the known-answer tests of `scripts/measure.py` and
-`scripts/layout_rules.py`, the layout, every sign-off configuration, then
-the pending list):
+Run the tests (the known-answer tests of the measurements, the model fit,
+the layout rules and the serial port bench, the layout, every sign-off
+configuration, then the pending list):
 
     make test
 
-`make layout` draws the core; `make top` runs the whole circuit in test
-mode at the typical corner; `make bench BENCH=thd CORNER=slow_cold` runs
-one bench at one corner; `make mc` runs the gain-2 setting over the 40
-mismatch samples; `make sweep CORNER=slow_hot` plots gain and bandwidth
-against Vb at one corner into build/sweep. The benches top_test, thd,
-powerup, gain1_step and stability_sweep write their waveforms into their
-run folders, and `scripts/measure.py` takes the figures from them.
-`scripts/compensation.py` prints the pole pair, Q and predicted peaking at
-slow_hot (gain 4) and fast_cold (gain 1), or at `--corner NAME --gain G`.
+The other targets are listed below. Each longer run keeps its printout in
+`records/`, failures too.
+
+| Target | Runs |
+|---|---|
+| `make layout` | draws the core into build/gds |
+| `make bench BENCH=thd CORNER=slow_cold` | one bench at one corner |
+| `make sweep CORNER=slow_hot` | gain and bandwidth against Vb, transistors and model, plotted into build/sweep |
+| `make mc` | the gain-2 setting over the 40 fixed-seed mismatch samples at slow_cold |
+| `make serial CORNER=typical` | the whole circuit through the serial port with the gain-2 and detector checks |
+| `make model CORNER=fast_cold` | model against transistors at four Vb points |
+| `make model-parameters` | refits model/forvel_typical.par, the typical parameters that the serial port bench uses |
+| `make datasheet` | doc/datasheet.rst and its plots from the last `make test` |
+
+The benches top_test, thd, powerup, gain1_step and stability_sweep write
+their waveforms into their run folders, and `scripts/measure.py` takes the
+figures from them. `scripts/compensation.py` prints the pole pair, Q and
+predicted peaking at slow_hot (gain 4) and fast_cold (gain 1), or at
+`--corner NAME --gain G`.
 
 The gain against frequency and Vb at typical is plotted below, from `make
 sweep CORNER=typical` (the gain_sweep bench and `scripts/plot_gain.py`,
