@@ -117,6 +117,7 @@ echo "gain $&gtop at vb $top V: vbp $&vbpdc V, midpoint minus vmid $&here mV, re
 
 * step at every setting
 set worst = 0
+set counted = 0
 foreach setting $settings
   alter vbset dc = $setting
   tran 2n 60u 0 20n
@@ -149,7 +150,13 @@ foreach setting $settings
     if overshoot gt previous
       set worst = $&overshoot
     end
+    let count = $counted + 1
+    set counted = "$&count"
   end
+end
+if $counted = 0
+  echo "vbp moved at no setting, so no step was counted"
+  quit 1
 end
 echo "overshoot_pct = $worst"
 .endc
