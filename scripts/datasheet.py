@@ -18,6 +18,7 @@ import numpy  # noqa: E402
 
 ROOT    = Path(__file__).resolve().parent.parent
 CORNERS = ["typical", "slow_cold", "slow_hot", "fast_hot", "fast_cold"]
+SUPPLY  = {"typical": 1.20, "slow_cold": 1.08, "slow_hot": 1.08, "fast_hot": 1.32, "fast_cold": 1.32}
 CORE    = ["gain_max", "bw_gain4", "peaking_gain1", "overshoot_gain1", "bw_gain1_stretch"]
 LEVELS  = ["0.2", "0.3", "0.4", "0.5"]
 
@@ -103,21 +104,26 @@ def save(figure, path):
     plt.close(figure)
 
 
-def sweep_summary(folder):
-    log = (folder / "run.log").read_text()
-    found = re.findall(r"vb (\S+) V: gain at 1 MHz (\S+), bandwidth (\S+) Hz", log)
+SWEEP = r"vb (\S+) V: gain at 1 MHz (\S+), bandwidth (\S+) Hz"
+NOISE = r"vb (\S+) V: output noise (\S+) uV rms, input-referred (\S+) uV rms"
+
+
+def summary(folder, pattern):
+    """Columns of the summary lines that a Vb sweep deck echoes."""
+    found = re.findall(pattern, (folder / "run.log").read_text())
     if not found:
-        raise DatasheetError(f"{folder} holds no gain sweep")
+        raise DatasheetError(f"{folder} holds no Vb sweep")
     return numpy.array(found, dtype=float)
 
 
 def plot_corners(sims, output):
     figure, axis = plt.subplots(figsize=(5, 3.4))
     for corner in CORNERS:
-        table = sweep_summary(sims / "gain_sweep" / "spec" / "gain_sweep" / corner)
+        table = summary(sims / "gain_sweep" / "spec" / "gain_sweep" / corner, SWEEP)
+        table = table[table[:, 0] <= SUPPLY[corner] + 1e-6]
         axis.plot(table[:, 0], table[:, 1], "o-", markersize=3, label=corner)
     axis.axhline(4, color="gray", linewidth=0.6, linestyle="--")
-    axis.set_xlabel("Vb (V)")
+    axis.set_xlabel("Vb (V), up to the corner's supply")
     axis.set_ylabel("gain at 1 MHz")
     axis.set_ylim(0.8, 10)
     axis.grid(True, linewidth=0.3)
@@ -179,18 +185,10 @@ def plot_levels(sims, output):
     save(figure, output)
 
 
-def noise_summary(folder):
-    log = (folder / "run.log").read_text()
-    found = re.findall(r"vb (\S+) V: output noise (\S+) uV rms, input-referred (\S+) uV rms", log)
-    if not found:
-        raise DatasheetError(f"{folder} holds no noise sweep")
-    return numpy.array(found, dtype=float)
-
-
 def plot_noise(runs, output):
     figure, (total, density) = plt.subplots(1, 2, figsize=(8, 3.2))
     for corner in CORNERS:
-        table = noise_summary(runs / "forvel" / "spec" / "noise" / corner)
+        table = summary(runs / "forvel" / "spec" / "noise" / corner, NOISE)
         total.plot(table[:, 0], table[:, 2], "o-", markersize=3, label=corner)
     total.set_xlabel("Vb (V)")
     total.set_ylabel("input noise, 0.1-10 MHz (uV rms)")
