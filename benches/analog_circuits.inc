@@ -13,5 +13,6 @@
 .include ../circuits/forvel_gain2.spice
 .include ../circuits/forvel_tgate.spice
 .include ../circuits/forvel_divider.spice
+.include ../circuits/forvel_vfilter.spice
 .include ../circuits/forvel_input.spice
 .include ../circuits/forvel_detector.spice

@@ -124,12 +124,11 @@ foreach setting $settings
   let before = (time ge 1.5u)*(time le 1.99u)
   let late   = (time ge 58u)
   let after  = (time ge 2u)
-  let window = (time ge 48u)*(time le 50u)
+  let tail   = (time ge 50u)
   let vstart = mean(v(vbp)*before)/mean(before)
   let vfinal = mean(v(vbp)*late)/mean(late)
-  let vearly = mean(v(vbp)*window)/mean(window)
   let move   = (vfinal - vstart)*1e3
-  let drift  = (vfinal - vearly)/(vfinal - vstart)*100
+  let drift  = (vecmax(v(vbp)*tail + vfinal*(1 - tail)) - vecmin(v(vbp)*tail + vfinal*(1 - tail)))/abs(vfinal - vstart)*100
   let supply = -i(vsup)[0]*1e6
   if vfinal gt vstart
     let vpeak = vecmax(v(vbp)*after)
@@ -141,7 +140,7 @@ foreach setting $settings
   if abs(move) lt 2
     echo "vb $setting V: vbp moves $&move mV, held near the rail, overshoot $&overshoot % not counted"
   else
-    echo "vb $setting V: vbp moves $&move mV, overshoot $&overshoot %, last 10 us drift $&drift %, supply $&supply uA"
+    echo "vb $setting V: vbp moves $&move mV, overshoot $&overshoot %, peak-to-peak over the last 10 us $&drift % of the step, supply $&supply uA"
     if abs(drift) gt 5
       echo "vbp has not settled at vb $setting V"
       quit 1

@@ -47,7 +47,8 @@ cmeter atb      0   10p
 * The analog path wired as in forvel_analog and forvel_core, with the
 * loop opened between TG1 and the M2 gate for the probe.
 xdiv   vdd vss vhi vmid vlo vdet forvel_divider
-xvref  vmid vref vdd vss forvel_vref
+xfilt  vmid vfilt vss forvel_vfilter
+xvref  vfilt vref vdd vss forvel_vref
 xbal   vb vbp vhi vmid vlo vdd vss forvel_balance
 xinp   in  in_node  vref vss forvel_input
 xtin   tin tin_node vref vss forvel_input

@@ -31,7 +31,7 @@ vload vdda 0 {vdd}
 vout  out  0 {vdd/2}
 
 * mid-rail divider, stepped at its foot
-* The 10 pF decoupling of the real divider is left off so that the 2 ns
+* The supply filter ahead of the real follower is left off, so that the 2 ns
 * edge reaches the follower through the 15 kOhm of the string.
 vfoot foot 0 pulse(0 {2*step} {delay} {edge} {edge} 1 2)
 xrtop vdda vmid 0 rppd w=1u l=116.5u
@@ -102,6 +102,16 @@ if (rise lt 15) or (rise gt 25)
   quit 1
 end
 let overshoot = (vpeak - vfinal)/(vfinal - vstart)*100
+
+* The final value only counts once vref has stopped moving, so the
+* window before it must agree to 2 % of the step.
+let earlier = (time ge 1.1u)*(time le 1.3u)
+let vearlier = mean(v(vref)*earlier)/mean(earlier)
+let drift = (vfinal - vearlier)/(vfinal - vstart)*100
+if abs(drift) gt 2
+  echo "vref has not settled: it moves $&drift % of the step from 1.1-1.3 us to 1.3-1.5 us"
+  quit 1
+end
 
 echo "follower supply current $supply uA, step $&rise mV"
 echo "overshoot_pct = $&overshoot"

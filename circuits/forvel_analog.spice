@@ -6,7 +6,8 @@
 
 * references
 xdiv   vdd vss vhi vmid vlo vdet forvel_divider
-xvref  vmid vref vdd vss forvel_vref
+xfilt  vmid vfilt vss forvel_vfilter
+xvref  vfilt vref vdd vss forvel_vref
 xbal   vb vbp vhi vmid vlo vdd vss forvel_balance
 
 * inputs

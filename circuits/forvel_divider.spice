@@ -14,9 +14,6 @@ xr4 vmid  vlo   vss rppd w=2u l=11.5u  $ 1 unit, vlo 30 mV below vmid
 xr5 vlo   vdet  vss rppd w=2u l=57.5u  $ 5 units
 xr6 vdet  vss   vss rppd w=2u l=161u   $ 14 units, vdet at 0.35 of the supply leaves the detector headroom at both ends
 
-* decoupling
-xcm1 vmid vss cap_cmim w=58u l=58u     $ 5 pF, two make 10 pF on vmid
-xcm2 vmid vss cap_cmim w=58u l=58u
 
 * wire
 cupper upper vss 5f

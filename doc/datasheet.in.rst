@@ -1,4 +1,4 @@
-.. Template of doc/datasheet.rst. make datasheet fills the @NAME@ fields
+.. Template of doc/datasheet.rst. make datasheet fills the marked fields
 .. from the sign-off runs and writes the plots; edit this file, not the output.
 
 ================
@@ -42,7 +42,7 @@ The analog path and the serial port are connected as shown below.
                       Rs2 -- M2 <------+   Rm--Cm ---+               +-- R1 || Cff --> tap1 -- NMOS || PMOS -- vref
                              ^                                       +-- R1' --> tap2 -- R2' -- vref
                              +-- TG1 <- tap1, TG2 <- tap2            +-- Cc --> peak detector --+--TG--> atb
-   vdd -- rppd string -- vhi, vmid, vlo, vdet --> mid-rail follower --> vref     replica ----+  (and vref)
+   vdd -- rppd string -- vhi, vmid, vlo, vdet --> RC filter --> mid-rail follower --> vref  replica --+  (and vref)
    sclk sdi csn rst_n --> serial port --> tin_sel, gain2, atb_sel
 
 3. Pins and registers
@@ -157,8 +157,9 @@ comes from the mid-rail follower through the element's return.
 .. image:: datasheet/noise.png
 
 Supply to output gain at gains 1 and 4. The feedback returns to vref,
-which is half the supply, so supply ripple below the divider's filter
-corner reaches the output multiplied by R1 G at high gain.
+which is half the supply, so supply ripple on vref reaches the output
+multiplied by R1 G at high gain. A 500 kOhm rhigh with 10 pF ahead of the
+follower keeps ripple above 31 kHz off vref.
 
 .. image:: datasheet/psrr.png
 

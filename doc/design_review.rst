@@ -274,8 +274,9 @@ at crossings by three reviews. Their findings and what answers them:
        noise through the element's return.
      - moderate
      - Noise reported against Vb in the datasheet from .noise, with the
-       kit's rppd shown to make noise in the same bench. vref is not
-       filtered yet (signoff/pending, vref_filter).
+       kit's rppd shown to make noise in the same bench. The follower's
+       own noise is not lowered: the filter of DR-24 removes the string's
+       noise above 31 kHz, but the follower's input pair remains.
      - noise bench at the five corners in CI (noise_max_gain and
        noise_gain1 rows, reported), plotted in doc/datasheet.rst,
        section 6.
@@ -303,12 +304,15 @@ at crossings by three reviews. Their findings and what answers them:
      - Supply ripple reaches the output multiplied by R1 G, because the
        feedback returns to vref at half the supply.
      - moderate
-     - PSRR reported at gains 1 and 4 in the datasheet. The RC filter
-       ahead of the follower is not added yet, because its time constant
-       would also slow vref at power-up, which the start-up row would have
-       to be run against again (signoff/pending, vref_filter).
+     - A 500 kOhm rhigh ahead of the follower, with the string's 10 pF
+       moved behind it (forvel_vfilter, outside the drawn core), puts a
+       31 kHz pole on the supply's path to vref. A 1.5 MOhm filter was
+       tried first and failed the start-up row (doc/failures.rst, entry
+       21). PSRR reported at gains 1 and 4 in the datasheet.
      - psrr bench at the five corners in CI (psrr_gain1 and psrr_gain4
-       rows, reported), plotted in doc/datasheet.rst, section 6.
+       rows, reported): at gain 4 and 100 kHz from -3.4 dB to 6.9 dB at
+       typical (schematic runs of the psrr bench before and after the
+       filter); startup row at every corner.
 
 4. Review of the amplifier structure
 ------------------------------------

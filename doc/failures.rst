@@ -285,3 +285,16 @@ counter is now cleared while csn is high, and the load is enabled by a
 flag that the falling edge of csn sets and rst_n clears. The broken copy
 tests/cases/broken_rtl/start_flags_unknown.patch keeps the old scheme, and
 the logic bench catches it.
+
+21. Supply filter that held vref back at power-up
+------------------------------------------------
+
+A 1.5 MOhm rhigh ahead of the mid-rail follower, with the string's 10 pF
+behind it, gave a 10 kHz pole and took the supply gain at gain 4 and
+100 kHz from 1.48 to 0.17 (typical). Its 15 us time constant left vref
+short of its value when the start-up row reads the gain, 30 us after the
+supply ramp: -6.5 % at slow_cold and -5.3 % at fast_cold against 5 %. The
+resistor is now 500 kOhm (31 kHz, 5 us): the supply gain at gain 4 and
+100 kHz is 0.45 at typical and the start-up row reads -3.3 % at worst
+(fast_cold), from schematic runs of the psrr and powerup benches at the
+five corners.

@@ -19,7 +19,7 @@ import numpy  # noqa: E402
 ROOT    = Path(__file__).resolve().parent.parent
 CORNERS = ["typical", "slow_cold", "slow_hot", "fast_hot", "fast_cold"]
 SUPPLY  = {"typical": 1.20, "slow_cold": 1.08, "slow_hot": 1.08, "fast_hot": 1.32, "fast_cold": 1.32}
-CORE    = ["gain_max", "bw_gain4", "peaking_gain1", "overshoot_gain1", "bw_gain1_stretch"]
+CORE    = ["gain_max", "bw_gain4", "peaking_gain1", "overshoot_gain1", "gain_max_stretch", "bw_gain1_stretch"]
 LEVELS  = ["0.2", "0.3", "0.4", "0.5"]
 
 

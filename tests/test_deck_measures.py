@@ -415,8 +415,6 @@ class FollowerStep(DeckTest):
         run = simulate("vref_step.sp", follower_gain=-1)
         self.assertFails(run, "step not measured", ["overshoot_pct", "zout_ohm", "offset_mv"])
 
-    # Listed miss: vfinal is the mean over 1.3-1.5 us with no check that vref has settled there.
-    @unittest.expectedFailure
     def test_slow_follower_reads_true_or_fails(self):
         """A 300 kHz follower is still rising at 1.3 us, where its true overshoot is 20.5 %."""
         run = simulate("vref_step.sp", follower_freq="300k", follower_zeta=0.45)
@@ -478,8 +476,6 @@ class BalanceStep(DeckTest):
         run = simulate("balance_step.sp", balance_zeta=0.02, balance_freq="170k")
         self.assertFails(run, "vbp has not settled", ["overshoot_pct"])
 
-    # Listed miss: the drift means over 48-50 us and 58-60 us lie exactly two periods of a 200 kHz ring apart.
-    @unittest.expectedFailure
     def test_ringing_servo_at_200_khz_fails(self):
         run = simulate("balance_step.sp", balance_zeta=0.02, balance_freq="200k")
         self.assertFails(run, "vbp has not settled", ["overshoot_pct"])

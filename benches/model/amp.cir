@@ -9,7 +9,8 @@ vsup   vdd   0   {vdd}
 vgnd   vss   0   0
 
 xdiv   vdd vss vhi vmid vlo vdet forvel_divider
-xvref  vmid vref vdd vss forvel_vref
+xfilt  vmid vfilt vss forvel_vfilter
+xvref  vfilt vref vdd vss forvel_vref
 cwvref vref vss 20f
 
 *----------------------------------------------------------------

@@ -14,7 +14,8 @@ evb    vb    0   x 0 {vdd}
 * References
 *----------------------------------------------------------------
 xdiv   vdd vss vhi vmid vlo vdet forvel_divider
-xvref  vmid vref vdd vss forvel_vref
+xfilt  vmid vfilt vss forvel_vfilter
+xvref  vfilt vref vdd vss forvel_vref
 xbal   vb vbp vhi vmid vlo vdd vss forvel_balance
 cwvref vref vss 20f
 cwvbp  vbp  vss 10f

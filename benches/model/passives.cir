@@ -24,7 +24,8 @@ xdet   mid vdet det rep vdd vss forvel_detector
 rmeter rep 0 1g
 
 * mid-rail follower, driven with a test current at its output
-xvref  vmid vref vdd vss forvel_vref
+xfilt  vmid vfilt vss forvel_vfilter
+xvref  vfilt vref vdd vss forvel_vref
 cwvref vref vss 20f
 itest  0 vref dc 0 ac 1
 

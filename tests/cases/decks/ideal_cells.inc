@@ -96,6 +96,11 @@ elo  vlo  vss vdd vss 0.475
 edet vdet vss vdd vss 0.35
 .ends forvel_divider
 
+* supply filter, a plain wire
+.subckt forvel_vfilter vmid vfilt vss
+rwire vmid vfilt 1m
+.ends forvel_vfilter
+
 * Second-order follower behind a series output resistance and inductance
 .subckt forvel_vref vmid vref vdd vss
 b1 a   vss v = v(vdd,vss)/2 + follower_gain*(v(vmid,vss) - v(vdd,vss)/2)

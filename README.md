@@ -59,7 +59,7 @@ figure here comes from a model.
                          Rs2 -- M2 <-+   Rm--Cm ---+  (M5, M6)     +-- R1 || Cff --> tap1 -- NMOS || PMOS triode -- vref
                                 ^                                  +-- R1' --> tap2 -- R2' -- vref
                                 +-- TG1 <- tap1, TG2 <- tap2       +-- Cc --> PMOS peak detector --+
- vdd -- rppd string -- vhi, vmid, vlo, vdet --> mid-rail follower --> vref                         +--TG--> atb
+ vdd -- rppd string -- vhi, vmid, vlo, vdet --> RC filter --> mid-rail follower --> vref           +--TG--> atb
  sclk sdi csn rst_n --> serial port --> tin_sel, gain2, atb_sel      replica ----------------------+  (and vref)
 ```
 
@@ -76,7 +76,7 @@ The top level (`forvel`) has the pins listed below.
 | out | output | amplifier output, mid-rail, for 2 pF with 10 kOhm to mid-rail; 200 mVpp for the specified THD (section 5) |
 | atb | output | analog test bus, for a DC meter of 1 GOhm or more and 10 pF or less |
 | sclk, sdi, csn | input | serial port, sdi sampled on the rising edge of sclk (up to 10 MHz) while csn is low |
-| rst_n | input | clears the control register at once |
+| rst_n | input | clears the control register at once; must be held low while VDD ramps up |
 
 A frame has eight bits, MSB first. The upper four bits are the key 1010.
 The control register takes the lower four bits on the rising edge of csn,
@@ -134,8 +134,8 @@ a deck can't open it; gain1_loop rewires the core's blocks).
 | Detector under mismatch, % (detector_mismatch) | -10 to 10 | worst -2.53 of 20 | not run | not run | not run | not run |
 | THD under mismatch, dBc (thd_mismatch) | -30 at most | | **worst -28.62 of 20, unmet** | | | |
 | Output offset at gain 4, mV (offset_mismatch) | -100 to 100 | see Mismatch | see Mismatch | see Mismatch | see Mismatch | -59.0, the worst of all 100 |
-| Model against transistors (model_agreement) | 0.5 dB | not built | | | | |
-| Serial port bench, reset, slack, routing (logic_*) | | not built | | | | |
+| Model against transistors, dB, worst of four Vb points (model_agreement), model / extracted | -0.5 to 0.5 | -0.16 | -0.25 | -0.20 | -0.11 | +0.25 |
+| Serial port bench failures, unknown outputs after reset, slack (ns), route violations (logic_*) | 0, 0, 0 or more, 0 | 0, 0, 0.135, 0 | | | | |
 | Own: follower output impedance at 1 MHz, Ohm (vref_impedance) | 75 at most | 25.3 | 38.9 | 67.8 | 26.5 | 12.8 |
 | Own: worst peaking over the Vb range, dB (stability_peaking) | 1.2 at most | 0.14 / 0.17 | 0.05 / 0.07 | 0.12 / 0.15 | 0.25 / 0.28 | 0.07 / 0.10 |
 | Own: worst overshoot over the Vb range, % (stability_overshoot) | 16 at most | 3.84 / 4.28 | 3.05 / 3.48 | 4.33 / 4.86 | 4.95 / 5.42 | 2.88 / 3.23 |
@@ -331,7 +331,60 @@ gain, gain-4 bandwidth, gain-1 peaking and overshoot) are the rows of
 of the path are not drawn, and its benches include their schematics as
 part of the fixture, as they do the source and the load.
 
-## 8. Use
+## 8. Model and serial port
+
+`model/forvel_model.sv` is a real-number SystemVerilog model of the analog
+path that reads like its equations: the element's conductance from the
+EKV triode law of the NMOS against Vb, the balance servo as a copy of that
+conductance to the PMOS that levels off as vbp reaches its rail, gain =
+1 + R1 G with the element's return through the mid-rail follower, the
+fixed gain 2 of R1' and R2', and the closed loop of a two-pole amplifier
+(pole frequency and Q against the feedback factor) as a bilinear
+discrete-time filter. The test mode selects tin, switches the gain-2
+divider into the feedback, and routes det, rep or vref to atb, with the
+detector read as s (rep - det).
+
+The command bench `model` (`scripts/model.py`) fits the parameters at each
+corner from block runs through the sign-off netlist (the element with its
+servo swept in Vb, the amplifier's open loop at two loads, R1, the gain-2
+resistors, the input coupling and the follower's impedance), runs the model
+in Icarus, and compares its gain at 1 MHz with the whole analog path, with
+the core extracted, at the Vb points that give gains near 1.25, 2, 3 and
+4. None of them is a point of the fitting sweep. Results of the CI run of
+commit 32744fa, as model / transistors at each point:
+
+| Corner | Gain near 1.25 | Gain near 2 | Gain near 3 | Gain near 4 | Worst, dB |
+|---|---|---|---|---|---|
+| typical | 1.248 / 1.256 | 1.913 / 1.949 | 2.896 / 2.924 | 3.918 / 3.934 | -0.16 |
+| slow_cold | 1.213 / 1.249 | 1.953 / 1.998 | 2.848 / 2.886 | 3.814 / 3.848 | -0.25 |
+| slow_hot | 1.237 / 1.264 | 1.995 / 2.041 | 2.898 / 2.956 | 3.811 / 3.888 | -0.20 |
+| fast_hot | 1.243 / 1.250 | 1.956 / 1.981 | 2.879 / 2.878 | 3.877 / 3.854 | -0.11 |
+| fast_cold | 1.274 / 1.237 | 1.870 / 1.902 | 2.910 / 2.953 | 3.946 / 3.945 | +0.25 |
+
+The serial port (`rtl/forvel_ctl.sv`) needs rst_n low through power-up.
+Its bit counter is cleared while csn is high, and the load on the rising
+edge of csn is enabled by a flag that the falling edge of csn sets and
+rst_n clears, so a frame cut by rst_n never loads and every state leaves
+its unknowns on the next good frame. `benches/logic/forvel_ctl_tb.sv` is a
+self-checking testbench (command bench `logic_bench`) that drives every
+payload, every wrong key, frames of 0 to 16 bits, two and three frames in
+one csn-low window, rst_n mid-frame and across the csn rise, sclk while
+csn is high, csn with no sclk edge and a start with no reset, at five edge
+placements, and checks the analog result of each register state through
+the model at its typical parameters. Six broken copies of the RTL in
+`tests/cases/broken_rtl/` must each make it count failures (`make unit`).
+`benches/logic/forvel_ctl_reset_tb.sv` is the reset test, and
+`scripts/logic_flow.sh` runs the kit's OpenROAD flow with the slow and fast
+Liberty corners and a 5 % derate (`flow/`): 73 cells, core 58.6 x 56.7 um,
+worst slack 0.135 ns (hold, fast corner), no routing or antenna violation
+in the CI run of commit 32744fa.
+
+Four faults are planted by the sign-off: the follower's Miller capacitor
+on vss (vref_stability), R1 typed 48.2 um long in the schematic
+(model_agreement), the core without its isolated p-well (LVS), and the
+register loading on the eighth sclk edge (logic_bench).
+
+## 9. Use
 
 The project needs the sign-off command `signoff`, ngspice 45, Icarus Verilog
 13, Magic, KLayout's Python module, OpenROAD with OpenROAD-flow-scripts
@@ -367,9 +420,11 @@ predicted peaking at slow_hot (gain 4) and fast_cold (gain 1), or at
 `--corner NAME --gain G`.
 
 The gain against frequency and Vb at typical is plotted below, from `make
-sweep CORNER=typical` (the gain_sweep bench and `scripts/plot_gain.py`,
-which needs matplotlib) on the circuits of commit 843ce80, with the drawn
-core extracted and the rest of the path as schematic. The sweep runs Vb from
+sweep CORNER=typical` (the gain_sweep bench, the model bench and
+`scripts/plot_gain.py`, which needs matplotlib) on commit 051d7a7, whose
+circuits are those of 843ce80, with the drawn core extracted and the rest
+of the path as schematic; its printout is `records/sweep_typical.txt`. The
+green line is the model with the parameters fitted in that run. The sweep runs Vb from
 0 to 1.32 V, so its last two settings lie above the 1.2 V typical supply
 (gain 8.9 and 10.0 there); the gain_max row takes Vb at the supply, 8.40 at
 typical. Gain at 1 MHz of that run: 1.007 at Vb = 0, 1.25 at 0.79 V, 2.29 at
@@ -417,8 +472,10 @@ folder's deck and log (so approximate; every ngspice run on one thread):
 The whole-circuit bench top_test is the longest single run; it runs at
 three levels at each corner and no planted fault reruns it.
 
-## 9. Documents
+## 10. Documents
 
+- `doc/datasheet.rst`: the datasheet, built by `make datasheet` from the
+  last sign-off run, with its plots in `doc/datasheet/`.
 - `doc/design_review.rst`: faults found in the plan, the first cut and the
   amplifier structure, with their fixes and the runs that cover them.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
