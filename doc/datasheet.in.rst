@@ -203,7 +203,4 @@ run. The sign-off verdicts of the three configurations are listed below.
 10. Open items
 ==============
 
-The items below stand in signoff/pending. A row that three recorded
-attempts show out of reach is printed as unmet with its best figure.
-
 @OPEN@

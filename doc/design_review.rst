@@ -43,11 +43,11 @@ the current circuits.
        at slow_cold, HD2 near -22 dBc.
      - critical
      - One NMOS and one PMOS in parallel, balance servo on vbp.
-     - thd at every corner, extracted: -34.4 dBc at slow_cold, -34.9 dBc
-       at fast_cold, -35.5 dBc or better elsewhere (schematic: -34.6 dBc
-       at slow_cold). balance_step, extracted: worst overshoot 3.05 %
-       (fast_cold). Under mismatch the THD row is open (DR-20 and
-       doc/failures.rst, entry 15).
+     - thd at every corner, extracted, CI of 9c3c135: -34.9 dBc at
+       slow_cold, -35.2 dBc at fast_cold, -36.2 dBc or better elsewhere.
+       balance_step: no overshoot at any corner. Under mismatch the worst
+       of 20 samples at slow_cold is -30.5 dBc (doc/failures.rst,
+       entries 15 and 22).
    * - DR-2
      - Mirror and tap poles missing from the compensation model.
      - serious
@@ -112,9 +112,9 @@ the current circuits.
      - Maximum gain sized at the wrong corner.
      - serious
      - slow_hot corner added, element sized for 4.4 there.
-     - gain_max at every corner, extracted: 4.62 at slow_hot (schematic
-       4.56), 7.12 or more elsewhere. The 4.7 stretch figure is missed
-       at slow_hot and listed in signoff/pending.
+     - gain_max at every corner, extracted: 4.70 at slow_hot (schematic
+       4.64), 7.39 or more elsewhere, in the CI run of 9c3c135. The 4.7
+       stretch figure is met by 0.003 on the extracted core only.
    * - DR-11
      - Gain-1 peaking fails at slow_cold at the gain-4 bandwidth point.
      - serious
@@ -317,7 +317,7 @@ at crossings by three reviews. Their findings and what answers them:
 4. Review of the amplifier structure
 ------------------------------------
 
-The degenerated structure of DR-15 was read by a helper that had no part
+The degenerated structure of DR-15 was read by a review that had no part
 in it, from the specification, the architecture section on the amplifier
 and the new netlist (commit f48d282), with runs of its own in scratch
 copies (schematic, ``signoff sim``). Its findings:

@@ -194,8 +194,8 @@ fingers (ng=2 and ng=4). The extracted THD at slow_cold is back to
 -34.4 dBc (`signoff sim signoff/forvel.toml thd`), and the maximum gain at
 slow_hot moved from 4.71 to 4.62, under the 4.7 stretch figure.
 
-15. THD at gain 2 under mismatch at slow_cold (open)
-----------------------------------------------------
+15. THD at gain 2 under mismatch at slow_cold (closed by entry 22)
+------------------------------------------------------------------
 
 With the fix of entry 14, 1 of the 20 fixed-seed samples of the
 thd_mismatch row still reads -28.6 dBc on the extracted core (worst of
@@ -298,3 +298,22 @@ resistor is now 500 kOhm (31 kHz, 5 us): the supply gain at gain 4 and
 100 kHz is 0.45 at typical and the start-up row reads -3.3 % at worst
 (fast_cold), from schematic runs of the psrr and powerup benches at the
 five corners.
+
+22. Signal on vmid reaching vref at 1 MHz
+-----------------------------------------
+
+The supply filter of entry 21 also raised the maximum gain at slow_hot
+from 4.62 to 4.70 and the worst THD of the 20 mismatch samples at
+slow_cold from -28.6 to -30.5 dBc (nominal -34.4 to -34.9 dBc), in the CI
+run of 9c3c135. With the filter's resistor cut to one square (1.6 kOhm)
+the maximum gain at slow_hot falls back to 4.63, and with the 500 kOhm
+and the string's 10 pF kept on vmid as well it stays at 4.71 (`signoff sim
+... gain_max --corner slow_hot` in scratch copies), so the gain comes from
+the resistance between vmid and the follower's input at 1 MHz, not from
+the capacitors. vmid also carries the servo's reference and the replicas'
+bodies, and the element's PMOS gate couples the tap signal into vbp, so
+vmid carries part of the signal, which the follower passed on to vref
+until the filter isolated it. The path was not traced further. The
+thd_mismatch row now holds with 0.5 dB to spare, and the maximum gain
+meets the 4.7 stretch figure by 0.003 on the extracted core (4.64 on the
+schematic).

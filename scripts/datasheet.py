@@ -265,7 +265,13 @@ def main():
     _, core_report = verdict(args.runs / "forvel_core" / "report.json")
     area = core_report["figures"].get("forvel_core.area_um2")
     pending = [line.split(None, 1) for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.strip()]
-    open_table = grid(["Item", "State"], [[key, reason] for key, reason in pending])
+    if pending:
+        open_table = ("The items below stand in signoff/pending. A row that three recorded attempts show "
+                      "out of reach is printed as unmet with its best figure.\n\n"
+                      + grid(["Item", "State"], [[key, reason] for key, reason in pending]))
+    else:
+        open_table = ("signoff/pending is empty: every row of the specification and of the project "
+                      "was met in this run.")
 
     # plots
     args.plots.mkdir(parents=True, exist_ok=True)

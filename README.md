@@ -28,24 +28,26 @@ this README keeps the results and how they were obtained.
 
 ## 1. Key parameters
 
-Worst figure over the five sign-off corners. *Schematic* is `signoff sim
-signoff/forvel.toml ... --schematic` on the circuits of commit 843ce80
-(no wire loads); *extracted* is the drawn core extracted in the analog
-path, from the CI run of commit 5497b15 (`.ci/run`, 2026-12-25). No
-figure here comes from a model.
+Worst figure over the five sign-off corners. *Extracted* is the drawn core
+extracted in the analog path, from the CI run of commit 9c3c135 (`.ci/run`,
+2026-12-25); *schematic* is `signoff sim signoff/forvel_core.toml BENCH
+--schematic` on the same commit (no wire loads), run by `make datasheet`.
+The model's agreement is the only model figure.
 
 | Parameter | Schematic | Extracted | Worst at |
 |---|---|---|---|
 | Supply | 1.08 to 1.32 V | | |
 | Temperature | -40 to 125 C | | |
-| Gain at Vb = VDD, 1 MHz | 4.56 or more | 4.62 or more | slow_hot |
-| -3 dB bandwidth at gain 4 | 9.87 MHz or more | 9.71 MHz or more | slow_hot |
-| Gain-1 peaking | 0.25 dB at most | 0.28 dB at most | fast_hot |
+| Gain at Vb = VDD, 1 MHz | 4.64 or more | 4.70 or more | slow_hot |
+| -3 dB bandwidth at gain 4 | 9.78 MHz or more | 9.62 MHz or more | slow_hot |
+| Gain-1 peaking | 0.24 dB at most | 0.28 dB at most | fast_hot |
 | Gain-1 step overshoot (0.1 ns edge) | 5.1 % at most | 5.6 % at most | fast_hot |
-| Worst peaking and overshoot over the whole Vb range | 0.25 dB, 4.95 % | 0.28 dB, 5.42 % | fast_hot |
-| THD at 200 mVpp, gain 2, 1 MHz, 1.08 V | -34.6 dBc or better | -34.4 dBc or better | slow_cold |
-| Supply current at typical | 0.680 mA | 0.656 mA | typical |
-| Test-mode gain-2 error | -1.24 % at worst | -1.25 % at worst | fast_hot |
+| Worst peaking and overshoot over the whole Vb range | | 0.28 dB, 5.40 % | fast_hot |
+| THD at 200 mVpp, gain 2, 1 MHz, 1.08 V | | -34.9 dBc or better | slow_cold |
+| THD under mismatch, 20 samples | | -30.5 dBc or better | slow_cold |
+| Supply current at typical | | 0.656 mA | typical |
+| Test-mode gain-2 error | | -0.82 % at worst | fast_cold |
+| Model against transistors, four Vb points | | within 0.29 dB (model) | slow_hot |
 | Core area | | 55.7 x 49.0 um (2729 um2) | |
 
 ## 2. Block diagram
@@ -95,97 +97,53 @@ current density.
 
 ## 4. Results at the five corners
 
-The table below lists every row of the specification and the project's
-own rows at the five sign-off corners (typical: tt, 1.20 V, 27 C;
-slow_cold: ss, 1.08 V, -40 C; slow_hot: ss, 1.08 V, 125 C, low resistors;
-fast_hot: ff, 1.32 V, 125 C; fast_cold: ff, 1.32 V, -40 C, high passives).
-Each cell gives schematic / extracted:
-
-- schematic: `signoff sim signoff/forvel.toml BENCHES --corner typical,slow_cold,slow_hot,fast_hot,fast_cold --schematic --samples 0`
-  on the circuits of commit 843ce80 (nominal devices, no wire loads);
-- extracted: the CI run of commit 5497b15, whose `signoff run
-  signoff/forvel.toml` and `signoff run signoff/forvel_core.toml`
-  simulate the drawn core's extracted netlist in the path. The circuits
-  are those of 843ce80.
-
-A single figure stands where the bench holds no part of the core (the
-mid-rail, balance and impedance rows: one figure for both), for the
-mismatch rows (extracted core only) and for the loop phase margin
-(schematic only, since the gain-1 loop closes inside the drawn core, where
-a deck can't open it; gain1_loop rewires the core's blocks).
+Every row of the specification and the project's own rows are listed at
+the five sign-off corners in the datasheet (`doc/datasheet.rst`, section
+5). The main rows are given below from the CI run of commit 9c3c135, with
+the drawn core extracted in the analog path and the other blocks as
+schematics (typical: tt, 1.20 V, 27 C; slow_cold: ss, 1.08 V, -40 C;
+slow_hot: ss, 1.08 V, 125 C, low resistors; fast_hot: ff, 1.32 V, 125 C;
+fast_cold: ff, 1.32 V, -40 C, high passives). `signoff run
+signoff/forvel.toml` names these rows "met on the schematic", since most
+of the path is schematic there; the core in those runs is the extracted
+netlist (its cells.spice holds the capacitors that Magic extracted).
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| Test-mode gain-2 error, % (function_typical, function_corners) | -5 to 5 | -0.51 / -0.58 | -0.31 / -0.43 | -0.42 / -0.53 | -1.24 / -1.25 | -0.99 / -1.02 |
-| Gain at Vb = VDD (gain_max) | 4.0 or more | 8.26 / 8.40 | 7.36 / 7.46 | 4.56 / 4.62 | 7.00 / 7.12 | 14.48 / 14.74 |
-| -3 dB bandwidth at gain 4, MHz (bw_gain4) | 8 or more | 15.01 / 14.76 | 11.28 / 10.94 | 9.87 / 9.71 | 17.28 / 17.12 | 14.99 / 14.76 |
-| Gain-1 peaking, dB (peaking_gain1) | 1.2 at most | 0.14 / 0.17 | 0.05 / 0.07 | 0.12 / 0.15 | 0.25 / 0.28 | 0.07 / 0.10 |
-| Gain-1 step overshoot, % (overshoot_gain1) | 16 at most | 3.86 / 4.31 | 2.85 / 3.25 | 4.43 / 4.96 | 5.13 / 5.60 | 2.87 / 3.23 |
-| Gain-1 loop phase margin, deg (phase_margin_gain1), schematic | reported | 80.4 | 73.9 | 70.5 | 77.8 | 97.2 |
-| THD at 200 mVpp, gain 2, dBc (thd_gain2) | -30 at most | -36.9 / -36.7 | -34.6 / -34.4 | -36.0 / -35.9 | -35.7 / -35.5 | -35.1 / -34.9 |
-| Detector reading error, %, worst of 0.2, 0.35, 0.5 Vpp (detector) | -10 to 10 | -1.62 / -1.62 | +2.25 / +2.22 | -2.75 / -2.75 | -3.52 / -3.52 | +2.05 / +2.05 |
-| Supply current, mA (supply_current) | 0.9 at most, typical only | 0.680 / 0.656 | 0.268 / 0.250 | 0.394 / 0.379 | 1.159 / 1.136 | 1.306 / 1.269 |
+| Test-mode gain-2 error, % (function_corners) | -5 to 5 | -0.25 | -0.24 | -0.03 | -0.63 | -0.82 |
+| Gain at Vb = VDD (gain_max) | 4.0 or more | 8.59 | 7.54 | 4.70 | 7.39 | 15.07 |
+| -3 dB bandwidth at gain 4, MHz (bw_gain4) | 8 or more | 14.68 | 10.93 | 9.62 | 16.89 | 14.69 |
+| Gain-1 peaking, dB (peaking_gain1) | 1.2 at most | 0.17 | 0.07 | 0.15 | 0.28 | 0.10 |
+| Gain-1 step overshoot, % (overshoot_gain1) | 16 at most | 4.30 | 3.24 | 4.94 | 5.59 | 3.23 |
+| Gain-1 loop phase margin, deg, schematic (phase_margin_gain1) | reported | 80.4 | 73.9 | 70.5 | 77.8 | 97.2 |
+| THD at 200 mVpp, gain 2, dBc (thd_gain2) | -30 at most | -37.4 | -34.9 | -36.4 | -36.2 | -35.2 |
+| Detector reading error, %, 0.2 to 0.5 Vpp (detector) | -10 to 10 | -1.63 to 0.20 | -1.87 to 2.23 | -2.74 to 1.33 | -3.52 to 1.00 | -1.83 to 2.05 |
+| Supply current, mA (supply_current at typical, the others reported) | 0.9 at most | 0.656 | 0.250 | 0.379 | 1.14 | 1.27 |
 | Mid-rail step overshoot, % (vref_stability) | 16 at most | 3.46 | 4.05 | 1.25 | 5.04 | 0.02 |
-| Balance servo step overshoot, % (balance_stability) | 16 at most | 0.70 | 0.83 | 0.00 | 0.12 | 3.05 |
-| Power-up gain-2 error, % (startup) | -5 to 5 | -0.20 / -0.27 | -0.38 / -0.48 | +0.31 / +0.21 | -0.79 / -0.81 | -1.54 / -1.57 |
-| Gain-1 bandwidth, MHz (bw_gain1_stretch) | 50 or more, stretch | 87.1 / 83.3 | 63.4 / 60.5 | 71.3 / 68.2 | 107.4 / 102.5 | 73.8 / 71.1 |
-| Maximum gain, stretch (gain_max_stretch) | 4.7 or more, stretch | 8.26 / 8.40 | 7.36 / 7.46 | **4.56 / 4.62, missed** | 7.00 / 7.12 | 14.48 / 14.74 |
-| Gain-2 setting under mismatch, % (gain2_mismatch) | -5 to 5 | | worst -1.80 of 40 | | | |
-| Detector under mismatch, % (detector_mismatch) | -10 to 10 | worst -2.53 of 20 | not run | not run | not run | not run |
-| THD under mismatch, dBc (thd_mismatch) | -30 at most | | **worst -28.62 of 20, unmet** | | | |
-| Output offset at gain 4, mV (offset_mismatch) | -100 to 100 | see Mismatch | see Mismatch | see Mismatch | see Mismatch | -59.0, the worst of all 100 |
-| Model against transistors, dB, worst of four Vb points (model_agreement), model / extracted | -0.5 to 0.5 | -0.16 | -0.25 | -0.20 | -0.11 | +0.25 |
-| Serial port bench failures, unknown outputs after reset, slack (ns), route violations (logic_*) | 0, 0, 0 or more, 0 | 0, 0, 0.135, 0 | | | | |
-| Own: follower output impedance at 1 MHz, Ohm (vref_impedance) | 75 at most | 25.3 | 38.9 | 67.8 | 26.5 | 12.8 |
-| Own: worst peaking over the Vb range, dB (stability_peaking) | 1.2 at most | 0.14 / 0.17 | 0.05 / 0.07 | 0.12 / 0.15 | 0.25 / 0.28 | 0.07 / 0.10 |
-| Own: worst overshoot over the Vb range, % (stability_overshoot) | 16 at most | 3.84 / 4.28 | 3.05 / 3.48 | 4.33 / 4.86 | 4.95 / 5.42 | 2.88 / 3.23 |
-| Own: output after a wrong-key frame, mV (wrong_key_ignored) | 20 at most | 0.023 / 0.041 | 0.021 / 0.032 | 0.050 / 0.035 | 0.033 / 0.032 | 0.015 / 0.080 |
-| Own: layout rules, N+ far from a tie and wide-line gaps (core) | 0 | 0 / 0 | | | | |
+| Power-up gain-2 error, % (startup) | -5 to 5 | -0.37 | -1.84 | 0.75 | -0.13 | -3.29 |
+| Model against transistors, dB, model (model_agreement) | -0.5 to 0.5 | -0.19 | -0.26 | -0.29 | -0.17 | +0.24 |
+| Supply rejection at gain 4, 100 kHz, dB (psrr_gain4) | reported | 6.9 | 10.4 | 3.9 | 3.2 | 11.3 |
+| Input-referred noise at Vb = VDD, 0.1 to 10 MHz, uV rms (noise_max_gain) | reported | 175 | 156 | 226 | 220 | 148 |
 
-The schematic figures of the top_test rows (gain-2 error, detector,
-wrong key) and of the supply row come from `signoff sim
-signoff/forvel.toml top_test supply --corner
-typical,slow_cold,slow_hot,fast_hot,fast_cold --schematic --samples 0`, and
-the extracted supply figures outside typical from the same command
-without `--schematic`, both run on 2026-12-25 on the circuits of commit
-843ce80 (CI signs the supply row at typical only). Mid-rail, balance and
-impedance rows simulate benches that hold no part of the core, so
-schematic and extracted are the same figure. The offset row's worst
-sample is given in the table below, with its spread at each corner.
-`signoff run signoff/forvel.toml` names its rows "met on the schematic",
-since most of the path is schematic there; the core in those runs is the
-extracted netlist (its cells.spice holds the capacitors that Magic
-extracted), so the second figure of each cell is an extracted-core figure.
-
-The project adds rows of its own: the mid-rail follower's output
-impedance at 1 MHz under 75 Ohm (so that the gain element's return through
-vref costs the gain-2 setting no more than 0.3 % with Vb at the supply), a
-wrong-key frame that must leave the output quiet, the worst peaking and
-overshoot over the whole Vb range (stability_sweep: Vb = 0, ten gains from
-1.03 to 3.3 found by Vb, seven of them below 2, Vb = VDD and the gain-2
-setting), and the layout rules of section 7.
-
-The supply current limit is set at typical only; the other corners are
-given for integration: the bias-free cores draw more as the devices get
-faster.
+The balance servo's step overshoot reads 0.0 % at every corner since the
+string's decoupling moved behind the supply filter (0.7 % to 3.1 % before).
+The serial port's rows are met: logic_bench 0 failures, logic_reset 0
+unknown outputs, slack 0.135 ns, 0 routing violations.
 
 ### Mismatch
 
-The mismatch rows run on the extracted core with fixed seeds. Sample counts
-were chosen so that CI stays short, and each is enough for what it shows:
+The mismatch rows run on the extracted core with fixed seeds, in the CI run
+of commit 9c3c135. Sample counts were chosen so that CI stays short:
 
-| Row | Samples, corners | Result (CI run of 5497b15) | Why the count is enough |
+| Row | Samples, corners | Result | Why the count is enough |
 |---|---|---|---|
-| Gain-2 setting (specification) | 40, slow_cold | worst -1.80 % (mean -0.31 %, sigma 0.62 %) | the specification's count; the limit sits 7.6 sigma from the mean |
-| Detector reading at 200 and 500 mVpp | 10 a level, typical only | worst -2.53 % (200 mVpp: mean -1.55 %, sigma 0.66 %; 500 mVpp: mean +0.40 %, sigma 0.26 %) | the 10 % limit sits 12.8 sigma from the mean at 200 mVpp; ten samples give sigma to within about 1.8 times at 95 % confidence, which still leaves 7 sigma. The other four corners were not run under mismatch; their nominal readings lie between -3.52 and +2.22 % |
-| THD at 200 mVpp, gain 2 | 20, slow_cold | worst -28.62 dBc (sample 3; mean -33.4, sigma 2.06 dBc; 1 of 20 outside) (open) | the worst corner only; 20 samples are enough to show the row unmet |
-| Output offset at gain 4 | 20 a corner, five corners | worst -59.0 mV (fast_cold, sample 11). Mean / sigma, mV: typical -12.0 / 15.0, slow_cold -3.8 / 12.5, slow_hot -2.6 / 13.6, fast_hot -20.1 / 18.0, fast_cold -27.5 / 17.8 | the offset is a sum of Gaussian terms; 20 samples give each corner's sigma to about 16 %. At fast_cold the 100 mV limit sits 4.1 sigma from the mean, 3.5 sigma with sigma 16 % higher |
+| Gain-2 setting (specification) | 40, slow_cold | worst -2.06 % (mean -0.25 %, sigma 0.69 %) | the specification's count; the limit sits 6.9 sigma from the mean |
+| Detector reading at 200 and 500 mVpp | 10 a level, typical only | worst -2.18 % (mean -0.65 %, sigma 1.04 % over both levels) | the 10 % limit sits 9 sigma from the mean. The other four corners were not run under mismatch; their nominal readings lie between -3.52 and +2.23 % |
+| THD at 200 mVpp, gain 2 | 20, slow_cold | worst -30.49 dBc (mean -34.1, sigma 1.34 dBc) | the worst corner only; the limit sits 3.0 sigma from the mean, about one part in 700 if the spread is Gaussian |
+| Output offset at gain 4 | 20 a corner, five corners | worst -61.4 mV (fast_cold). Mean / sigma, mV: typical -11.6 / 15.6, slow_cold -4.4 / 14.8, slow_hot -2.3 / 15.1, fast_hot -18.1 / 17.3, fast_cold -26.9 / 17.0 | 20 samples give each corner's sigma to about 16 %. At fast_cold the 100 mV limit sits 4.3 sigma from the mean |
 
-THD at gain 2 under mismatch is unmet after three recorded attempts
-(doc/failures.rst, entry 15): the element's third-order term (-35.5 dBc,
-every sample) turns the amplifier's offset across the element into a
-second harmonic. It stays printed in `signoff/pending` with its best
-figure.
+THD under mismatch was unmet (-28.6 dBc) until the supply filter isolated
+the follower's input from vmid (doc/failures.rst, entries 15 and 22).
 
 ### Crossings
 
@@ -212,7 +170,8 @@ The first cut failed at three of these (9.4 dB of peaking at ff, 1.32 V,
 -40 C; 18 to 25 % overshoot at ss, sf and fs with low passives at -40 C);
 doc/failures.rst, entries 9, 10, 12 and 13, and doc/design_review.rst,
 DR-15 to DR-18, tell how they were closed. Every sweep's worst setting is
-gain 1.
+gain 1. The CI run of commit 9c3c135, with the supply filter, gives the
+same peaking and overshoot at every crossing to within 0.01 dB and 0.1 %.
 
 ## 5. Distortion against output level
 
@@ -238,7 +197,7 @@ THD in dBc. What sets it:
   carry part of the current with little overdrive, so their conductance
   rises with the swing across them. The gain grows with level (2.11 to
   2.44 at slow_cold) and THD rises fastest there. A narrower element would
-  raise its overdrive, but the maximum gain at slow_hot (4.62 against 4)
+  raise its overdrive, but the maximum gain at slow_hot (4.70 against 4)
   can't give up the width (doc/failures.rst, entry 15).
 - At gain 4 both element devices are well on, and THD stays under -35 dBc
   to 500 mVpp.
@@ -303,7 +262,7 @@ GDS. The core is 55.7 x 49.0 um (2729 um2).
 - tap1, TG1 and the M2 gate drawn side by side.
 
 `signoff run signoff/forvel_core.toml` checks DRC (0 errors), LVS (match)
-and extracts capacitance, in the CI run of 5497b15. Two rules that
+and extracts capacitance, in the CI run of 9c3c135. Two rules that
 the kit's deck leaves to the designer are measured by
 `scripts/layout_rules.py` (KLayout) on the drawn GDS, as a command bench
 with its own rows: N+ areas outside a well farther than 20 um from a
