@@ -182,9 +182,10 @@ model/forvel_model.sv is a real-number SystemVerilog model of the analog
 path. Its parameters are fitted at each corner from block runs: the
 element's conductance against Vb from a DC sweep with its balance servo,
 the amplifier's open loop at two loads, R1, the gain-2 resistors, the
-input coupling and the follower's impedance. The table gives the model's
-gain at 1 MHz against the transistors' whole analog path at four Vb
-points (gains near 1.25, 2, 3 and 4), none of them a fit point.
+input coupling and the follower's output resistance at 1 MHz. The table gives the model's
+gain at 1 MHz against the transistors' whole analog path (model /
+transistors) at four Vb points, chosen from the element sweep for gains
+near 1.25, 2, 3 and 4 and none of them a fit point.
 
 @MODEL@
 

@@ -272,7 +272,12 @@ With only the element, R1 and the amplifier's loop gain, the model read
 3.94 against 3.88 for the transistors at gain 4 (typical, schematic). The
 element returns its current through the mid-rail follower, whose 25 Ohm
 at 1 MHz is in series with 1/G. The model now takes the follower's
-impedance from a block run and puts it in the return.
+impedance from a block run and puts it in the return. Since the supply
+filter (entry 21) only the resistive part of that impedance is used: the
+follower's output impedance at 1 MHz is partly inductive (68 Ohm at 53
+degrees at slow_hot, so 41 Ohm resistive), and its reactive part hardly
+changes the size of the gain. The worst model error at slow_hot went from
+-0.29 to -0.24 dB with it.
 
 20. Serial port start marks never leave the unknown state
 ---------------------------------------------------------

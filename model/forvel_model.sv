@@ -30,7 +30,7 @@ module forvel_model #(
     real r1, r1_prime, r2_prime, r_load;              // attenuator, gain-2 divider, load
     real a0_open, r_out, f_unity, f_second;           // amplifier, open loop
     real f_highpass;                                  // input coupling
-    real z_vref;                                      // mid-rail follower output
+    real r_vref;                                      // follower output resistance at 1 MHz
     real detector_scale, detector_rep, detector_decay_ns;
 
     // ---------------------------------------------------------------- state
@@ -92,10 +92,10 @@ module forvel_model #(
         g_element = g_n + g_p;
         vbp       = pmos_gate(g_p);
 
-        // the element returns its current through the follower's impedance
-        g_return = g_element / (1.0 + g_element * z_vref);
+        // the element returns its current through the follower's resistance
+        g_return = g_element / (1.0 + g_element * r_vref);
 
-        beta = gain2 === 1'b1 ? (r2_prime + z_vref) / (r1_prime + r2_prime + z_vref) : 1.0 / (1.0 + r1 * g_return);
+        beta = gain2 === 1'b1 ? (r2_prime + r_vref) / (r1_prime + r2_prime + r_vref) : 1.0 / (1.0 + r1 * g_return);
         load = 1.0 / (1.0 / r_load + 1.0 / (r1_prime + r2_prime) + g_return / (1.0 + r1 * g_return));
         a0   = a0_open * load / (load + r_out);
 
@@ -152,7 +152,7 @@ module forvel_model #(
             else if (name == "f_unity")      f_unity = value;
             else if (name == "f_second")     f_second = value;
             else if (name == "f_highpass")   f_highpass = value;
-            else if (name == "z_vref")       z_vref = value;
+            else if (name == "r_vref")       r_vref = value;
             else if (name == "detector_scale") detector_scale = value;
             else if (name == "detector_rep") detector_rep = value;
             else if (name == "detector_decay_ns") detector_decay_ns = value;

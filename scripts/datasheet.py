@@ -251,12 +251,21 @@ def main():
         rows.append([row.get("about", name).replace("|", "/"), bound(row), row.get("unit", "")] + line)
     electrical = grid(["Parameter", "Limit", "Unit"] + CORNERS, rows)
 
-    model_rows = [[f"{corner}", text(cell(whole, "model_agreement", corner))] for corner in CORNERS]
-    model_table = grid(["Corner", "Model against transistors, worst of four Vb points (dB)"], model_rows)
+    model_rows = []
+    for corner in CORNERS:
+        log = (args.runs / "forvel" / "spec" / "model" / corner / "command.log").read_text()
+        found = dict(re.findall(r"^(\w+) = (\S+)$", log, re.M))
+        points = [f"{float(found[f'model_gain_{index}']):.3f} / {float(found[f'path_gain_{index}']):.3f}"
+                  for index in range(1, 5)]
+        model_rows.append([corner] + points + [text(cell(whole, "model_agreement", corner))])
+    model_table = grid(["Corner", "Near 1.25", "Near 2", "Near 3", "Near 4", "Worst (dB)"], model_rows)
 
-    logic_rows = [[name, text(cell(whole, name, "typical"))]
-                  for name in ("logic_bench", "logic_reset", "logic_slack", "logic_routing")]
-    logic_table = grid(["Row", "Figure"], logic_rows)
+    logic_rows = [[about, text(cell(whole, name, "typical")), limit]
+                  for name, about, limit in (("logic_bench", "testbench failures", "0"),
+                                             ("logic_reset", "unknown outputs after reset", "0"),
+                                             ("logic_slack", "worst slack, slow and fast, 5 % derate (ns)", "0 min"),
+                                             ("logic_routing", "routing and antenna violations", "0"))]
+    logic_table = grid(["Figure", "Value", "Limit"], logic_rows)
 
     verdicts = []
     for name in ("forvel", "forvel_core", "forvel_crossings"):

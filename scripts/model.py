@@ -242,7 +242,7 @@ LIGHT, HEAVY      = 8e3, 4.5e3
 
 def fit(folder, header, netlist):
     log = run_block("passives", folder, header, netlist)
-    passives = printed(log, ["r1", "r1_prime", "r2_prime", "f_highpass", "z_vref", "detector_rep"])
+    passives = printed(log, ["r1", "r1_prime", "r2_prime", "f_highpass", "r_vref", "detector_rep"])
     log = run_block("amp", folder, header, netlist)
     amp = printed(log, ["a0_light", "a0_heavy", "fu_light", "fu_heavy", "phase_fu_light", "phase_fu_heavy"])
     run_block("element", folder, header, netlist)
@@ -273,7 +273,7 @@ def parameters(element, passives, amp):
         "r1": r1, "r1_prime": passives["r1_prime"], "r2_prime": passives["r2_prime"], "r_load": LOAD,
         "a0_open": a0_open, "r_out": r_out,
         "f_unity": f_first * amp["a0_light"], "f_second": f_second,
-        "f_highpass": passives["f_highpass"], "z_vref": passives["z_vref"],
+        "f_highpass": passives["f_highpass"], "r_vref": passives["r_vref"],
         "detector_scale": DETECTOR_SCALE, "detector_rep": passives["detector_rep"],
         "detector_decay_ns": DETECTOR_DECAY_NS,
     }

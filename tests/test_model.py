@@ -169,16 +169,16 @@ class SystemVerilogModel(unittest.TestCase):
             "servo_ratio": 1.0, "servo_limit": 1.0, "servo_knee": 2.0,
             "r1": 1e4, "r1_prime": 2e4, "r2_prime": 2e4, "r_load": 1e4,
             "a0_open": 500.0, "r_out": 7e3, "f_unity": 8e7, "f_second": 1.6e8,
-            "f_highpass": 3e4, "z_vref": 25.0,
+            "f_highpass": 3e4, "r_vref": 25.0,
             "detector_scale": 1.18, "detector_rep": 0.7, "detector_decay_ns": 2e4,
         }
         values.update(changes)
         return values
 
     def expected(self, values, g_element, frequency, gain2=False):
-        g_return = g_element / (1 + g_element * values["z_vref"])
+        g_return = g_element / (1 + g_element * values["r_vref"])
         if gain2:
-            beta = (values["r2_prime"] + values["z_vref"]) / (values["r1_prime"] + values["r2_prime"] + values["z_vref"])
+            beta = (values["r2_prime"] + values["r_vref"]) / (values["r1_prime"] + values["r2_prime"] + values["r_vref"])
         else:
             beta = 1 / (1 + values["r1"] * g_return)
         load = 1 / (1 / values["r_load"] + 1 / (values["r1_prime"] + values["r2_prime"])

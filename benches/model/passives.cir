@@ -47,11 +47,13 @@ print r1 r1_prime r2_prime detector_rep
 ac dec 40 100 100meg
 let coupling = abs(v(node))
 meas ac coupling_hf find coupling at=10e6
-let z_vref_ac = abs(v(vref))
-meas ac z_vref find z_vref_ac at=1e6
+* The follower's output impedance is partly inductive at 1 MHz, and only
+* its resistive part changes the size of the gain.
+let r_vref_ac = real(v(vref))
+meas ac r_vref find r_vref_ac at=1e6
 let coupling_db = db(coupling/coupling_hf)
 meas ac f_highpass when coupling_db=-3 rise=1
-print f_highpass z_vref
+print f_highpass r_vref
 .endc
 
 .end

@@ -47,7 +47,7 @@ The model's agreement is the only model figure.
 | THD under mismatch, 20 samples | | -30.5 dBc or better | slow_cold |
 | Supply current at typical | | 0.656 mA | typical |
 | Test-mode gain-2 error | | -0.82 % at worst | fast_cold |
-| Model against transistors, four Vb points | | within 0.29 dB (model) | slow_hot |
+| Model against transistors, four Vb points | | within 0.26 dB (model) | slow_cold |
 | Core area | | 55.7 x 49.0 um (2729 um2) | |
 
 ## 2. Block diagram
@@ -121,7 +121,7 @@ netlist (its cells.spice holds the capacitors that Magic extracted).
 | Supply current, mA (supply_current at typical, the others reported) | 0.9 at most | 0.656 | 0.250 | 0.379 | 1.14 | 1.27 |
 | Mid-rail step overshoot, % (vref_stability) | 16 at most | 3.46 | 4.05 | 1.25 | 5.04 | 0.02 |
 | Power-up gain-2 error, % (startup) | -5 to 5 | -0.37 | -1.84 | 0.75 | -0.13 | -3.29 |
-| Model against transistors, dB, model (model_agreement) | -0.5 to 0.5 | -0.19 | -0.26 | -0.29 | -0.17 | +0.24 |
+| Model against transistors, dB, model (model_agreement) | -0.5 to 0.5 | -0.19 | -0.26 | -0.24 | -0.17 | +0.24 |
 | Supply rejection at gain 4, 100 kHz, dB (psrr_gain4) | reported | 6.9 | 10.4 | 3.9 | 3.2 | 11.3 |
 | Input-referred noise at Vb = VDD, 0.1 to 10 MHz, uV rms (noise_max_gain) | reported | 175 | 156 | 226 | 220 | 148 |
 
@@ -306,19 +306,24 @@ detector read as s (rep - det).
 The command bench `model` (`scripts/model.py`) fits the parameters at each
 corner from block runs through the sign-off netlist (the element with its
 servo swept in Vb, the amplifier's open loop at two loads, R1, the gain-2
-resistors, the input coupling and the follower's impedance), runs the model
+resistors, the input coupling and the follower's output resistance at 1 MHz), runs the model
 in Icarus, and compares its gain at 1 MHz with the whole analog path, with
 the core extracted, at the Vb points that give gains near 1.25, 2, 3 and
-4. None of them is a point of the fitting sweep. Results of the CI run of
-commit 32744fa, as model / transistors at each point:
+4. None of them is a point of the fitting sweep. Results of the CI run of commit CIFINAL, as
+model / transistors at each point:
 
 | Corner | Gain near 1.25 | Gain near 2 | Gain near 3 | Gain near 4 | Worst, dB |
 |---|---|---|---|---|---|
-| typical | 1.248 / 1.256 | 1.913 / 1.949 | 2.896 / 2.924 | 3.918 / 3.934 | -0.16 |
-| slow_cold | 1.213 / 1.249 | 1.953 / 1.998 | 2.848 / 2.886 | 3.814 / 3.848 | -0.25 |
-| slow_hot | 1.237 / 1.264 | 1.995 / 2.041 | 2.898 / 2.956 | 3.811 / 3.888 | -0.20 |
-| fast_hot | 1.243 / 1.250 | 1.956 / 1.981 | 2.879 / 2.878 | 3.877 / 3.854 | -0.11 |
-| fast_cold | 1.274 / 1.237 | 1.870 / 1.902 | 2.910 / 2.953 | 3.946 / 3.945 | +0.25 |
+| typical | 1.248 / 1.257 | 1.914 / 1.957 | 2.898 / 2.944 | 3.923 / 3.974 | -0.19 |
+| slow_cold | 1.213 / 1.250 | 1.954 / 2.002 | 2.851 / 2.897 | 3.822 / 3.868 | -0.26 |
+| slow_hot | 1.237 / 1.266 | 1.998 / 2.052 | 2.909 / 2.985 | 3.835 / 3.942 | -0.24 |
+| fast_hot | 1.243 / 1.252 | 1.957 / 1.995 | 2.880 / 2.915 | 3.881 / 3.926 | -0.17 |
+| fast_cold | 1.274 / 1.239 | 1.870 / 1.908 | 2.910 / 2.968 | 3.946 / 3.975 | +0.24 |
+
+The model reads 1 to 3 % low at gains 2 to 4 at every corner. Its element
+comes from the schematic block, while the comparison path holds the
+extracted core, which reads about 1 % higher than the schematic at gain 2
+(slow_hot, 2.04 against 2.02 before the supply filter).
 
 The serial port (`rtl/forvel_ctl.sv`) needs rst_n low through power-up.
 Its bit counter is cleared while csn is high, and the load on the rising
@@ -336,7 +341,7 @@ the model at its typical parameters. Six broken copies of the RTL in
 `scripts/logic_flow.sh` runs the kit's OpenROAD flow with the slow and fast
 Liberty corners and a 5 % derate (`flow/`): 73 cells, core 58.6 x 56.7 um,
 worst slack 0.135 ns (hold, fast corner), no routing or antenna violation
-in the CI run of commit 32744fa.
+in the CI run of commit CIFINAL.
 
 Four faults are planted by the sign-off: the follower's Miller capacitor
 on vss (vref_stability), R1 typed 48.2 um long in the schematic
