@@ -79,14 +79,16 @@ datasheet: build layout
 	  signoff sim signoff/forvel_core.toml $$bench --schematic -j $(JOBS) --out $(SHEET)/schematic/$$bench || exit 1; \
 	done
 	signoff sim $(CONFIG) gain_sweep -j $(JOBS) --out $(SHEET)/gain_sweep
+	@# The level sweeps run past the THD row's 200 mVpp on purpose, so a missed row
+	@# (exit 1) is accepted there; datasheet.py fails on any run without its figure.
 	signoff sim $(CONFIG) thd --corner typical,slow_cold --at vout_pp=0.2,0.3,0.4,0.5 --samples 0 \
-	    -j $(JOBS) --out $(SHEET)/thd
+	    -j $(JOBS) --out $(SHEET)/thd || [ $$? -eq 1 ]
 	signoff sim $(CONFIG) detector --corner typical --at vout_pp=0.2,0.3,0.4,0.5 --samples 0 \
-	    -j $(JOBS) --out $(SHEET)/detector
+	    -j $(JOBS) --out $(SHEET)/detector || [ $$? -eq 1 ]
 	$(PYTHON) scripts/datasheet.py --runs build/signoff --sims $(SHEET)
 
 # ---------------------------------------------------------------- tests
-# Known-answer tests of the waveform measurements
+# Known-answer tests of the measurements, the model fit, the layout rules and the serial port bench
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 

@@ -138,7 +138,9 @@ Gain at 1 MHz against Vb at the five corners (extracted core):
 .. image:: datasheet/gain_corners.png
 
 Output step at gain 1 at the five corners, from the overshoot bench
-(extracted core, 0.1 ns input edge):
+(extracted core, 0.1 ns input edge). The input coupling makes the output
+droop slowly after the step, so the step is drawn against the straight
+line through its settled window, as the overshoot figure is taken:
 
 .. image:: datasheet/step_gain1.png
 

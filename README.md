@@ -309,7 +309,7 @@ servo swept in Vb, the amplifier's open loop at two loads, R1, the gain-2
 resistors, the input coupling and the follower's output resistance at 1 MHz), runs the model
 in Icarus, and compares its gain at 1 MHz with the whole analog path, with
 the core extracted, at the Vb points that give gains near 1.25, 2, 3 and
-4. None of them is a point of the fitting sweep. Results of the CI run of commit CIFINAL, as
+4. None of them is a point of the fitting sweep. Results of the CI run of commit 64fc6d7, as
 model / transistors at each point:
 
 | Corner | Gain near 1.25 | Gain near 2 | Gain near 3 | Gain near 4 | Worst, dB |
@@ -341,7 +341,7 @@ the model at its typical parameters. Six broken copies of the RTL in
 `scripts/logic_flow.sh` runs the kit's OpenROAD flow with the slow and fast
 Liberty corners and a 5 % derate (`flow/`): 73 cells, core 58.6 x 56.7 um,
 worst slack 0.135 ns (hold, fast corner), no routing or antenna violation
-in the CI run of commit CIFINAL.
+in the CI run of commit 64fc6d7.
 
 Four faults are planted by the sign-off: the follower's Miller capacitor
 on vss (vref_stability), R1 typed 48.2 um long in the schematic
@@ -399,42 +399,20 @@ and 14.7 MHz at gain 4.
 
 ### CI
 
-`.ci/run` on a clean clone of commit 5497b15 with an empty HOME, on
-8 cores, 2026-12-25: green, 13 min 33 s (91 min of CPU). It ran the 67
-unit tests, then the three configurations:
+`.ci/run` on a clean clone of commit 64fc6d7 with an empty HOME, on
+8 cores, 2026-12-25: green, 18 min 3 s (111 min of CPU). It ran the 143
+unit tests (2 min 23 s), then the three configurations:
 
 | Configuration | Result | Time of the spec stage |
 |---|---|---|
-| signoff/forvel.toml | SIGNOFF OPEN: 19 of 25 items met, the six open ones are the rows of `signoff/pending`; planted fault caught | 475 s |
-| signoff/forvel_core.toml | SIGNOFF PASS: DRC 0 (6 s), LVS match, extraction, 7 of 7 rows, planted fault caught, area 2729.1 um2 | 33 s |
-| signoff/forvel_crossings.toml | SIGNOFF PASS: 4 of 4 rows at nine corners | 297 s |
+| signoff/forvel.toml | SIGNOFF PASS: 25 of 25 items met, 3 of 3 planted faults caught | 588 s |
+| signoff/forvel_core.toml | SIGNOFF PASS: DRC 0, LVS match, extraction, 7 of 7 rows, planted fault caught, area 2729.1 um2 | 36 s |
+| signoff/forvel_crossings.toml | SIGNOFF PASS: 4 of 4 rows at nine corners | 279 s |
 
-Bench times in that run, read from the modification times of each run
-folder's deck and log (so approximate; every ngspice run on one thread):
-
-| Configuration, bench | Runs | Longest run, s | Sum, s |
-|---|---|---|---|
-| forvel, top_test | 20 | 107 | 1888 |
-| forvel, thd | 25 | 29 | 615 |
-| forvel, stability_sweep | 5 | 126 | 591 |
-| forvel, offset | 100 | 4.7 | 236 |
-| forvel, gain1_step | 5 | 31.5 | 146 |
-| forvel, powerup | 5 | 27 | 122 |
-| forvel, detector | 20 | 7.6 | 116 |
-| forvel, balance_step | 5 | 3.4 | 16 |
-| forvel, gain2_mc | 40 | 0.7 | 13 |
-| forvel, other benches | | 3.4 or less | |
-| forvel_crossings, stability_sweep | 9 | 153 | 1277 |
-| forvel_crossings, gain1_step | 9 | 35 | 300 |
-| forvel_crossings, gain1_ac | 9 | 0.6 | 4 |
-| forvel_core, gain1_step | 5 | 29 | 143 |
-| forvel_core, bw_gain4 | | | 10 |
-| forvel_core, gain1_ac | | | 5.5 |
-| forvel_core, gain_max | | | 3.5 |
-| forvel_core, layout_rules | | | 1.2 |
-
-The whole-circuit bench top_test is the longest single run; it runs at
-three levels at each corner and no planted fault reruns it.
+The whole-circuit bench top_test (three levels at each corner) and the
+stability sweep are the longest runs; no planted fault reruns either. The
+model bench takes about 16 s a corner, the logic bench 23 s and the
+OpenROAD flow 72 s.
 
 ## 10. Documents
 
