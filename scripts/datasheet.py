@@ -76,7 +76,7 @@ def cell(table, row, corner):
     if not matches:
         return None
     numbers = [value[0] for value in matches]
-    return min(numbers, key=lambda number: number) if len(numbers) == 1 else (min(numbers), max(numbers))
+    return numbers[0] if len(numbers) == 1 else (min(numbers), max(numbers))
 
 
 def text(value):

@@ -10,7 +10,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import numpy
@@ -18,8 +17,6 @@ import numpy
 ROOT   = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "benches" / "model"
 MODEL  = ROOT / "model"
-
-BOLTZMANN_OVER_Q = 8.617333e-5      # V/K
 
 # Levels above the leaf blocks, which the sign-off netlist does not hold.
 LEVELS = ["forvel_analog", "forvel_vref", "forvel_balance"]
