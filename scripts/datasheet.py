@@ -9,6 +9,7 @@ import json
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -17,8 +18,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
 
 ROOT    = Path(__file__).resolve().parent.parent
-CORNERS = ["typical", "slow_cold", "slow_hot", "fast_hot", "fast_cold"]
-SUPPLY  = {"typical": 1.20, "slow_cold": 1.08, "slow_hot": 1.08, "fast_hot": 1.32, "fast_cold": 1.32}
+sys.path.insert(0, str(ROOT / "scripts"))
+import measure  # noqa: E402
+
+LOCKED  = tomllib.loads((ROOT / "signoff" / "forvel.limits.toml").read_text())
+CORNERS = [corner["name"] for corner in LOCKED["corner"]]
+SUPPLY  = {corner["name"]: corner["vdd"] for corner in LOCKED["corner"]}
 CORE    = ["gain_max", "bw_gain4", "peaking_gain1", "overshoot_gain1", "gain_max_stretch", "bw_gain1_stretch"]
 LEVELS  = ["0.2", "0.3", "0.4", "0.5"]
 
@@ -41,34 +46,25 @@ def values(path):
     return table
 
 
-def verdict(path):
+def report(path):
     if not path.exists():
         raise DatasheetError(f"missing {path}")
-    report = json.loads(path.read_text())
-    return report["verdict"], report
+    return json.loads(path.read_text())
 
 
 def limits():
     """Rows of the locked and own limits, in the order written."""
     rows = []
     for name in ("forvel.limits.toml", "forvel.toml", "forvel_stability.toml"):
-        text = (ROOT / "signoff" / name).read_text()
-        for block in re.split(r"^\[\[spec\]\]\s*$", text, flags=re.M)[1:]:
-            block = re.split(r"^\[", block, flags=re.M)[0]
-            fields = dict(re.findall(r'^(\w+)\s*=\s*(.+?)\s*$', block, flags=re.M))
-            rows.append({key: value.strip('"') for key, value in fields.items()})
+        rows += tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
     return rows
 
 
 def bound(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"{row['min']} min")
-    if "max" in row:
-        parts.append(f"{row['max']} max")
-    if row.get("stretch") == "true" and not parts:
+    parts = [f"{row[key]} {key}" for key in ("min", "max") if key in row]
+    if row.get("stretch") and not parts:
         return "reported"
-    return ", ".join(parts) + (" (stretch)" if row.get("stretch") == "true" else "")
+    return ", ".join(parts) + (" (stretch)" if row.get("stretch") else "")
 
 
 def cell(table, row, corner):
@@ -133,16 +129,12 @@ def plot_corners(sims, output):
 
 def plot_step(runs, output):
     """Step at gain 1 against the settled line that the overshoot figure uses."""
-    sys.path.insert(0, str(ROOT / "scripts"))
-    import measure
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for corner in CORNERS:
         time, wave = measure.read_wrdata(runs / "forvel" / "spec" / "gain1_step" / corner / "gain1_step.dat", ["out"])
         out = wave["out"]
-        level = measure.average(time, out, 50e-9, 95e-9)
-        early = measure.average(time, out, 340e-9, 400e-9)
-        late = measure.average(time, out, 400e-9, 460e-9)
-        settled = early + (late - early) / 60e-9 * (time - 370e-9)
+        level = measure.average(time, out, *measure.GAIN1_STEP["before"])
+        settled = measure.settled_line(time, out, measure.GAIN1_STEP["settle"], time)
         axis.plot(time * 1e9, (out - level) / (settled - level), linewidth=1, label=corner)
     axis.set_xlim(80, 300)
     axis.set_xlabel("time (ns)")
@@ -276,12 +268,9 @@ def main():
                                              ("logic_routing", "routing and antenna violations", "0"))]
     logic_table = grid(["Figure", "Value", "Limit"], logic_rows)
 
-    verdicts = []
-    for name in ("forvel", "forvel_core", "forvel_crossings"):
-        result, report = verdict(args.runs / name / "report.json")
-        verdicts.append([f"signoff/{name}.toml", result.replace("SIGNOFF ", "")])
-    _, core_report = verdict(args.runs / "forvel_core" / "report.json")
-    area = core_report["figures"].get("forvel_core.area_um2")
+    reports = {name: report(args.runs / name / "report.json") for name in ("forvel", "forvel_core", "forvel_crossings")}
+    verdicts = [[f"signoff/{name}.toml", result["verdict"].replace("SIGNOFF ", "")] for name, result in reports.items()]
+    area = reports["forvel_core"]["figures"].get("forvel_core.area_um2")
     pending = [line.split(None, 1) for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.strip()]
     if pending:
         open_table = ("The items below stand in signoff/pending. A row that three recorded attempts show "

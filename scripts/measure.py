@@ -86,20 +86,25 @@ def average(time, value, start, stop):
     return numpy.trapezoid(v, t) / (stop - start)
 
 
+def settled_line(time, value, settle, at):
+    """Settled level at the times `at`, from a straight line through the two
+    halves of the settle window, which removes a slow droop."""
+    middle = (settle[0] + settle[1]) / 2
+    early = average(time, value, settle[0], middle)
+    late = average(time, value, middle, settle[1])
+    slope = (late - early) / (middle - settle[0])
+    return early + slope * (numpy.asarray(at) - (settle[0] + middle) / 2)
+
+
 def overshoot_pct(time, value, before, edge, settle):
-    """Overshoot of a step at edge, against the level in the window before.
-    The settled level at the peak is taken from a straight line through the
-    two halves of the settle window, which removes a slow droop."""
+    """Overshoot of a step at edge, against the level in the window before
+    and the settled line at the peak."""
     level = average(time, value, *before)
     after = window(time, edge, settle[0])
     rising = value[after].mean() >= level
     index = numpy.argmax(value[after]) if rising else numpy.argmin(value[after])
     peak_time, peak = time[after][index], value[after][index]
-    middle = (settle[0] + settle[1]) / 2
-    early = average(time, value, settle[0], middle)
-    late = average(time, value, middle, settle[1])
-    slope = (late - early) / (middle - settle[0])
-    settled = early + slope * (peak_time - (settle[0] + middle) / 2)
+    settled = settled_line(time, value, settle, peak_time)
     if abs(settled - level) < 1e-6:
         raise MeasureError("the output did not step")
     return 100 * (peak - settled) / (settled - level)
@@ -136,9 +141,13 @@ def powerup(folder):
     return {"gain": gain, "gain_error_pct": 100 * (gain / 2 - 1)}
 
 
+# windows of the gain-1 step: level before, edge, settled line
+GAIN1_STEP = {"before": (50e-9, 95e-9), "edge": 100e-9, "settle": (340e-9, 460e-9)}
+
+
 def gain1_step(folder):
     time, wave = read_wrdata(folder / "gain1_step.dat", ["out"])
-    return {"overshoot_pct": overshoot_pct(time, wave["out"], (50e-9, 95e-9), 100e-9, (340e-9, 460e-9))}
+    return {"overshoot_pct": overshoot_pct(time, wave["out"], **GAIN1_STEP)}
 
 
 def peaking_db(frequency, gain, reference=1e6):
