@@ -244,7 +244,8 @@ def fit(folder, header, netlist):
     amp = printed(log, ["a0_light", "a0_heavy", "fu_light", "fu_heavy", "phase_fu_light", "phase_fu_heavy"])
     run_block("element", folder, header, netlist)
     element = read_element(folder / "element.dat")
-    return parameters(element, passives, amp)
+    values, quality = parameters(element, passives, amp)
+    return values, quality, element
 
 
 def parameters(element, passives, amp):
@@ -259,7 +260,8 @@ def parameters(element, passives, amp):
     servo_law, servo_rms = fit_servo(conductance(vb - vref, *n_law)[on], g_p[on], r1)
 
     a0_open, r_out = output_resistance(amp["a0_light"], LIGHT, amp["a0_heavy"], HEAVY)
-    a0_load = a0_open * LOAD * 4e4 / (LOAD + 4e4) / (LOAD * 4e4 / (LOAD + 4e4) + r_out)
+    light_load = 1 / (1 / LOAD + 1 / (passives["r1_prime"] + passives["r2_prime"]))
+    a0_load = a0_open * light_load / (light_load + r_out)
     f_first, f_second = second_pole(amp["a0_light"], amp["fu_light"], amp["phase_fu_light"])
 
     values = {
@@ -352,18 +354,18 @@ def main():
     if not (args.folder and args.header and args.netlist):
         parser.error("needs --folder, --header and --netlist, or the SIGNOFF_ variables")
     folder = Path(args.folder).resolve()
+    header, netlist = Path(args.header).resolve(), Path(args.netlist).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
 
-    values, quality = fit(folder, Path(args.header).resolve(), Path(args.netlist).resolve())
+    values, quality, element = fit(folder, header, netlist)
     parameter_file = folder / "forvel_model.par"
     write_parameters(parameter_file, values)
 
-    element = read_element(folder / "element.dat")
     vdd = float(numpy.median(element["vdd"]))
     vbs = comparison_points(element, values["r1"])
     extra = "".join(f".param vb_{index + 1}={vb:.9g}\n" for index, vb in enumerate(vbs))
-    log = run_block("path", folder, Path(args.header).resolve(), Path(args.netlist).resolve(), extra)
+    log = run_block("path", folder, header, netlist, extra)
     path_gains = printed(log, [f"path_gain_{index + 1}" for index in range(len(vbs))])
     model_gains, _ = run_model(folder, parameter_file, [(vdd, vb, 0, 0, FREQUENCY) for vb in vbs])
 
