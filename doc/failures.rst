@@ -322,3 +322,28 @@ until the filter isolated it. The path was not traced further. The
 thd_mismatch row now holds with 0.5 dB to spare, and the maximum gain
 meets the 4.7 stretch figure by 0.003 on the extracted core (4.64 on the
 schematic).
+
+23. Planted R1 slip that stopped the model bench
+------------------------------------------------
+
+The first planted R1 slip typed the resistor 28.2 um long. At slow_hot the
+lower R1 left the swept element short of a gain of 4, so the model bench
+could not place its fourth comparison point and exited with an error,
+which the sign-off does not count as a catch (CI run of 195f737). The
+slip now types 48.2 um: every comparison point stays reachable and
+model_agreement reads 1.24 dB at slow_hot and 1.37 dB at fast_cold.
+
+24. Settling checks that a slow or ringing response passed
+----------------------------------------------------------
+
+The known-answer tests of the deck measurements found three checks that
+let a wrong response through. vref_step took its final value over 1.3 to
+1.5 us without checking that vref had settled there, so a 300 kHz
+follower read 6.5 % of overshoot against a true 20.5 %. balance_step
+compared two means 10 us apart, so a ring at a multiple of 100 kHz looked
+settled, and it printed 0 % when no setting moved vbp at all. vref_step
+now fails when vref moves more than 2 % of the step between its last two
+windows, balance_step judges the peak-to-peak of vbp over the last 10 us
+and fails when no setting was counted. vref_step's figures at the five
+corners did not change, nor did balance_step's at typical when run with
+the divider of that time (0.70 %).
