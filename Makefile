@@ -9,7 +9,7 @@ CORNER  ?= typical
 JOBS    ?= $(shell nproc)
 PYTHON  ?= python3
 
-.PHONY: all build frames bench mc sweep model model-parameters serial datasheet unit test pending clean
+.PHONY: all build frames bench mc sweep vb-sweep startup model model-parameters serial datasheet unit test pending clean
 
 all: build
 
@@ -51,6 +51,16 @@ sweep: build layout
 	$(PYTHON) scripts/plot_gain.py build/sim/gain_sweep/spec/gain_sweep/$(CORNER) \
 	    --model build/sim/model/spec/model/$(CORNER)/forvel_model.par \
 	    --output build/sweep/gain_$(CORNER).png --title "forvel, extracted core, $(CORNER)"
+
+# Gain against Vb on a fine grid, each setting with its operating point checked
+vb-sweep: build layout
+	$(RECORD) signoff sim $(CONFIG) gain_sweep --corner $(CORNER) --at sweep_points=64 \
+	    --out build/sim/vb_sweep 2>&1 | tee records/vb_sweep_$(CORNER).txt
+
+# Start-up time after supply ramps of 1 us, 100 us and 1 ms, test-mode gain 2
+startup: build layout
+	$(RECORD) signoff sim $(CONFIG) startup --corner $(CORNER) --at t_ramp=1e-6,1e-4,1e-3 --at t_hold=8e-5 \
+	    -j $(JOBS) --out build/sim/startup 2>&1 | tee records/startup_$(CORNER).txt
 
 # Model against the transistors at one corner
 model: build layout

@@ -53,13 +53,13 @@ cvbp     vbp  0 10f
 * ------------------------------------------------------------------------
 * DUT
 * ------------------------------------------------------------------------
-xbal     vb vbp vhi vmid vlo vdd 0 forvel_balance
+xbal     vb vbp vhi vlo vref vdd 0 forvel_balance
 
 * ------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------
 .control
-save v(vb) v(vbp) v(vdd) v(vhi) v(vmid) v(vlo) v(xbal.mid) i(vsup) i(vtap) i(vr1)
+save v(vb) v(vbp) v(vdd) v(vhi) v(vref) v(vlo) v(xbal.mid) i(vsup) i(vtap) i(vr1)
 
 * element off at Vb = 0
 * At 125 C the servo balances junction leakage with both replicas off and can
@@ -82,7 +82,7 @@ end
 dc vbset 0 $top 5m
 let r1 = 0.1/(-i(vr1)[0])
 let gain = 1 + r1*(-i(vtap))/10m
-let offset = (v(xbal.mid) - v(vmid))*1e3
+let offset = (v(xbal.mid) - v(vref))*1e3
 let ratio = (v(vhi) - v(xbal.mid))/(v(xbal.mid) - v(vlo))
 let n = length(gain)
 set settings = ( )
@@ -98,7 +98,7 @@ foreach target 1.003 1.01 1.03 1.1 2 3
       let vbpdc = v(vbp)[i]
       let found = 1
       set settings = ( $settings $&vbnow )
-      echo "gain $target at vb $&vbnow V: vbp $&vbpdc V, midpoint minus vmid $&here mV, replica PMOS/NMOS conductance $&imbalance % off"
+      echo "gain $target at vb $&vbnow V: vbp $&vbpdc V, midpoint minus vref $&here mV, replica PMOS/NMOS conductance $&imbalance % off"
       break
     end
     let i = i + 1
@@ -113,7 +113,7 @@ let here = offset[n-1]
 let imbalance = (ratio[n-1] - 1)*100
 let vbpdc = v(vbp)[n-1]
 let gtop = gain[n-1]
-echo "gain $&gtop at vb $top V: vbp $&vbpdc V, midpoint minus vmid $&here mV, replica PMOS/NMOS conductance $&imbalance % off"
+echo "gain $&gtop at vb $top V: vbp $&vbpdc V, midpoint minus vref $&here mV, replica PMOS/NMOS conductance $&imbalance % off"
 
 * step at every setting
 set worst = 0

@@ -15,7 +15,7 @@ vsig   sig  0  dc 0 ac 1
 vtsig  tsig 0  0
 vvb    vbs  0  0
 
-.save v(out) v(in)
+.save v(out) v(in) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.vref)
 
 *----------------------------------------------------------------
 * Control
@@ -29,6 +29,14 @@ let step = 0
 while step < 16
   let vb_try = ($vb_low + $vb_high)/2
   alter vvb dc = $&vb_try
+  op
+  let g1_error = v(xdut.xcore.g1) - v(xdut.vref)
+  let g2_error = v(xdut.xcore.g2) - v(xdut.vref)
+  if abs(g1_error) > 0.05 | abs(g2_error) > 0.05
+    echo "false operating point at vb $&vb_try V: g1 - vref $&g1_error V, g2 - vref $&g2_error V"
+    quit 1
+  end
+  destroy
   ac lin 1 1e6 1e6
   let gain_now = abs(v(out)/v(in))
   set gain_try = "$&gain_now"

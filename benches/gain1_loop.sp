@@ -49,7 +49,7 @@ cmeter atb      0   10p
 xdiv   vdd vss vhi vmid vlo vdet forvel_divider
 xfilt  vmid vfilt vss forvel_vfilter
 xvref  vfilt vref vdd vss forvel_vref
-xbal   vb vbp vhi vmid vlo vdd vss forvel_balance
+xbal   vb vbp vhi vlo vref vdd vss forvel_balance
 xinp   in  in_node  vref vss forvel_input
 xtin   tin tin_node vref vss forvel_input
 xdet   out vdet det rep vdd vss forvel_detector
@@ -81,7 +81,7 @@ cwatb  atb  vss 20f
 vprobe g2_fb g2  dc 0 ac 0
 iprobe 0     g2  dc 0 ac 0
 
-.save v(g2) v(g2_fb) i(vprobe)
+.save v(g2) v(g2_fb) i(vprobe) v(g1) v(vref)
 
 *----------------------------------------------------------------
 * Control
@@ -89,6 +89,16 @@ iprobe 0     g2  dc 0 ac 0
 * Middlebrook's double injection as arranged by Tian: one run with the
 * voltage source, one with the current source.
 .control
+* operating point of the core
+op
+let g1_error = v(g1) - v(vref)
+let g2_error = v(g2) - v(vref)
+if abs(g1_error) > 0.05 | abs(g2_error) > 0.05
+  echo "false operating point at vb 0 V: g1 - vref $&g1_error V, g2 - vref $&g2_error V"
+  quit 1
+end
+destroy
+
 alter vprobe acmag=1
 ac dec 40 100k 2g
 alter vprobe acmag=0

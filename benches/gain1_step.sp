@@ -20,7 +20,7 @@ vsig   sig  0  pwl(0 0 {t_step} 0 {t_step+t_edge} {step_v})
 vtsig  tsig 0  0
 vvb    vbs  0  0
 
-.save v(out)
+.save v(out) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.vref)
 
 *----------------------------------------------------------------
 * Control
@@ -29,6 +29,16 @@ vvb    vbs  0  0
 * percent over the window, so scripts/measure.py takes the level at the
 * peak from a straight line through two late windows.
 .control
+* operating point of the core
+op
+let g1_error = v(xdut.xcore.g1) - v(xdut.vref)
+let g2_error = v(xdut.xcore.g2) - v(xdut.vref)
+if abs(g1_error) > 0.05 | abs(g2_error) > 0.05
+  echo "false operating point at vb 0 V: g1 - vref $&g1_error V, g2 - vref $&g2_error V"
+  quit 1
+end
+destroy
+
 tran 0.02n 500n 0 0.02n
 wrdata gain1_step.dat v(out)
 .endc

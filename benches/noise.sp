@@ -44,6 +44,14 @@ while step < 11
     let vb_now = 0
   end
   alter vvb dc = $&vb_now
+  op
+  let g1_error = v(xdut.xcore.g1) - v(xdut.vref)
+  let g2_error = v(xdut.xcore.g2) - v(xdut.vref)
+  if abs(g1_error) > 0.05 | abs(g2_error) > 0.05
+    echo "false operating point at vb $&vb_now V: g1 - vref $&g1_error V, g2 - vref $&g2_error V"
+    quit 1
+  end
+  destroy
   noise v(out) vsig dec 10 100k 10meg
   setplot noise1
   let density_out = onoise_spectrum

@@ -24,7 +24,7 @@ esig   sig  0  unit 0 1
 vtsig  tsig 0  0
 vvb    vbs  0  0
 
-.save v(out) v(in) v(vdd)
+.save v(out) v(in) v(vdd) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.vref)
 
 *----------------------------------------------------------------
 * Control
@@ -49,6 +49,14 @@ let i = 0
 while i < points
   let vb_now = grid_vb[i]
   alter vvb dc = $&vb_now
+  op
+  let g1_error = v(xdut.xcore.g1) - v(xdut.vref)
+  let g2_error = v(xdut.xcore.g2) - v(xdut.vref)
+  if abs(g1_error) > 0.05 | abs(g2_error) > 0.05
+    echo "false operating point at vb $&vb_now V: g1 - vref $&g1_error V, g2 - vref $&g2_error V"
+    quit 1
+  end
+  destroy
   ac lin 1 1e6 1e6
   let gain_now = abs(v(out)/v(in))
   let grid_gain[i] = gain_now
@@ -99,6 +107,14 @@ while s < total
     alter @eg2b[gain] = 0
   end
   alter vvb dc = $&vb_now
+  op
+  let g1_error = v(xdut.xcore.g1) - v(xdut.vref)
+  let g2_error = v(xdut.xcore.g2) - v(xdut.vref)
+  if abs(g1_error) > 0.05 | abs(g2_error) > 0.05
+    echo "false operating point at vb $&vb_now V: g1 - vref $&g1_error V, g2 - vref $&g2_error V"
+    quit 1
+  end
+  destroy
   alter @esig[gain] = 1
   ac dec 40 100k 2g
   let gain = abs(v(out)/v(in))

@@ -21,7 +21,7 @@ vsig   sig  0  0
 vtsig  tsig 0  sin(0 {vout_pp/4} 1e6)
 vvb    vbs  0  {vdd}
 
-.save v(out) v(tin) v(atb)
+.save v(out) v(tin) v(atb) v(xdut.xana.xcore.g1) v(xdut.xana.xcore.g2) v(xdut.xana.vref)
 
 *----------------------------------------------------------------
 * Control
@@ -35,6 +35,16 @@ vvb    vbs  0  {vdd}
 .control
 tran 5n 200u 0 5n
 wrdata top_test.dat v(out) v(tin) v(atb)
+
+* operating point of the core before the first frame
+let g1_diff = v(xdut.xana.xcore.g1) - v(xdut.xana.vref)
+let g2_diff = v(xdut.xana.xcore.g2) - v(xdut.xana.vref)
+meas tran g1_error avg g1_diff from=0.1u to=0.9u
+meas tran g2_error avg g2_diff from=0.1u to=0.9u
+if abs(g1_error) > 0.05 | abs(g2_error) > 0.05
+  echo "false operating point: g1 - vref $&g1_error V, g2 - vref $&g2_error V"
+  quit 1
+end
 .endc
 
 .end

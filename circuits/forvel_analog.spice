@@ -8,7 +8,7 @@
 xdiv   vdd vss vhi vmid vlo vdet forvel_divider
 xfilt  vmid vfilt vss forvel_vfilter
 xvref  vfilt vref vdd vss forvel_vref
-xbal   vb vbp vhi vmid vlo vdd vss forvel_balance
+xbal   vb vbp vhi vlo vref vdd vss forvel_balance
 
 * inputs
 xinp   in  in_node  vref vss forvel_input

@@ -22,7 +22,7 @@ set size(r1)   {1       38.2    4}
 set size(cff)  {16.3    16.3    1}
 set size(rg2)  {1       19      2}
 set size(gn)   {6.4     2       2}
-set size(gp)   {36      2       4}
+set size(gp)   {30.6    2       4}
 set size(tgn)  {2       0.3     1}
 set size(tgp)  {4       0.3     1}
 set size(tgin) {0.5     0.13    1}

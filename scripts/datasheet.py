@@ -53,11 +53,45 @@ def report(path):
 
 
 def limits():
-    """Rows of the locked and own limits, in the order written."""
+    """Rows of the locked and own limits of forvel.toml and the files it includes, in the order written."""
+    top = tomllib.loads((ROOT / "signoff" / "forvel.toml").read_text())
     rows = []
-    for name in ("forvel.limits.toml", "forvel.toml", "forvel_stability.toml"):
-        rows += tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
+    for name in [*top.get("include", []), "signoff/forvel.toml"]:
+        rows += tomllib.loads((ROOT / name).read_text()).get("spec", [])
     return rows
+
+
+def benches():
+    """{bench: its [[bench]] table} over the project's configuration files."""
+    found = {}
+    for path in sorted((ROOT / "signoff").glob("*.toml")):
+        for bench in tomllib.loads(path.read_text()).get("bench", []):
+            found[bench["name"]] = bench
+    return found
+
+
+# Command benches simulate no netlist of their own that names the core.
+COMMAND_KIND = {"model": "model against extracted core", "logic_bench": "RTL", "logic_reset": "RTL",
+                "logic_flow": "routed gates"}
+
+
+def simulated(runs, config, bench, table):
+    """What a bench simulated, read from the netlists of its run: the drawn
+    core as extracted (its devices carry pre_layout=0) or schematics only."""
+    if "command" in table.get(bench, {}):
+        if bench not in COMMAND_KIND:
+            raise DatasheetError(f"no label for the command bench {bench}")
+        return COMMAND_KIND[bench]
+    folders = sorted((runs / config / "spec" / bench).glob("*"))
+    netlists = [folder / "cells.spice" for folder in folders if (folder / "cells.spice").exists()]
+    if not netlists:
+        raise DatasheetError(f"no netlist of the {bench} runs in {runs / config}")
+    texts = [path.read_text() for path in netlists]
+    if all("pre_layout=0" in text for text in texts):
+        return "extracted core"
+    if not any("pre_layout=0" in text for text in texts):
+        return "schematic"
+    raise DatasheetError(f"the {bench} runs in {runs / config} mix extracted and schematic cores")
 
 
 def bound(row):
@@ -239,18 +273,26 @@ def main():
     for bench in ("gain_max", "bw_gain4", "gain1_ac", "gain1_step"):
         schematic.update(values(args.sims / "schematic" / bench / "spec" / "values.csv"))
 
-    # electrical characteristics
+    # electrical characteristics, each row with what its bench simulated and the run
+    table = benches()
     rows = []
     for row in limits():
         name = row["name"]
+        bench = row["figure"].split(".")[0]
         if name in CORE:
             line = [f"{text(cell(schematic, name, corner))} / {text(cell(core, name, corner))}" for corner in CORNERS]
+            source = f"schematic / {simulated(args.runs, 'forvel_core', bench, table)}"
+            run = f"datasheet forvel_core {bench} --schematic / CI forvel_core {bench}"
         else:
             line = [text(cell(whole, name, corner)) for corner in CORNERS]
+            if all(item == "--" for item in line):
+                continue
+            source = simulated(args.runs, "forvel", bench, table)
+            run = f"CI forvel {bench}"
         if all(item in ("--", "-- / --") for item in line):
             continue
-        rows.append([row.get("about", name).replace("|", "/"), bound(row), row.get("unit", "")] + line)
-    electrical = grid(["Parameter", "Limit", "Unit"] + CORNERS, rows)
+        rows.append([row.get("about", name).replace("|", "/"), bound(row), row.get("unit", ""), source, run] + line)
+    electrical = grid(["Parameter", "Limit", "Unit", "Simulated", "Run"] + CORNERS, rows)
 
     model_rows = []
     for corner in CORNERS:

@@ -135,10 +135,43 @@ def thd(folder, vout_pp=0.2, tolerance=0.05):
             "thd_dbc": thd_dbc(time, wave["out"], 1e6, 4e-6, 9e-6)}
 
 
+def period_gain(time, wave, start, stop):
+    return harmonic(time, wave["out"], 1e6, start, stop) / harmonic(time, wave["tin"], 1e6, start, stop)
+
+
 def powerup(folder):
+    """Gain-2 setting over the last 5 us of the run."""
     time, wave = read_wrdata(folder / "powerup.dat", ["out", "tin"])
-    gain = harmonic(time, wave["out"], 1e6, 40e-6, 45e-6) / harmonic(time, wave["tin"], 1e6, 40e-6, 45e-6)
+    stop = math.floor(time[-1] * 1e6 + 1e-6) * 1e-6
+    gain = period_gain(time, wave, stop - 5e-6, stop)
     return {"gain": gain, "gain_error_pct": 100 * (gain / 2 - 1)}
+
+
+# The start-up time is the end of the last 1 us period whose gain lies more
+# than 1 % off the final gain, counted from the start of the supply ramp. The
+# run must hold the gain inside that band for its last 10 us, and the final
+# gain must not drift by more than 0.2 % from the 5 us before it.
+STARTUP = {"band": 0.01, "held": 10e-6, "drift": 0.002}
+
+
+def startup(folder):
+    figures = powerup(folder)
+    time, wave = read_wrdata(folder / "powerup.dat", ["out", "tin"])
+    stop = math.floor(time[-1] * 1e6 + 1e-6) * 1e-6
+    before = period_gain(time, wave, stop - 10e-6, stop - 5e-6)
+    if not abs(figures["gain"] / before - 1) <= STARTUP["drift"]:
+        raise MeasureError(f"the gain still drifts at the end of the run ({before:.5g} then {figures['gain']:.5g})")
+    periods = round(stop * 1e6)
+    settled = 0.0
+    for index in range(periods):
+        start = index * 1e-6
+        gain = period_gain(time, wave, start, start + 1e-6)
+        if not abs(gain / figures["gain"] - 1) <= STARTUP["band"]:
+            settled = start + 1e-6
+    if settled > stop - STARTUP["held"]:
+        raise MeasureError(f"the gain left the 1 % band until {settled * 1e6:.0f} us, within "
+                           f"{STARTUP['held'] * 1e6:.0f} us of the end of the run")
+    return {**figures, "startup_us": settled * 1e6}
 
 
 # windows of the gain-1 step: level before, edge, settled line
@@ -177,7 +210,7 @@ def stability_sweep(folder):
             "worst_overshoot_pct": max(overshoot), "worst_overshoot_setting": int(numpy.argmax(overshoot))}
 
 
-BENCHES = {"top_test": top_test, "thd": thd, "powerup": powerup, "gain1_step": gain1_step,
+BENCHES = {"top_test": top_test, "thd": thd, "powerup": powerup, "startup": startup, "gain1_step": gain1_step,
            "stability_sweep": stability_sweep}
 
 

@@ -313,10 +313,13 @@ class Offset(BisectionTest):
             beta = 1 / (1 + ATTEN_OHM * element(vb))
             expected = 1000 * offset * AMP["gain"] / (1 + AMP["gain"] * beta)
             self.assertAlmostEqual(run.value("offset_mv"), expected, delta=0.005 * abs(expected))
+            beta = 1 / (1 + ATTEN_OHM * element(VDD))
+            expected = 1000 * offset * AMP["gain"] / (1 + AMP["gain"] * beta)
+            self.assertAlmostEqual(run.value("offset_max_gain_mv"), expected, delta=0.005 * abs(expected))
 
     def test_gain_out_of_reach_fails(self):
         run = simulate("offset.sp", gain_target=8, amp_offset="2m")
-        self.assertFails(run, "gain 8 not reached", ["offset_mv"])
+        self.assertFails(run, "gain 8 not reached", ["offset_mv", "offset_max_gain_mv"])
 
     def test_missing_vref_node_fails(self):
         run = simulate("offset.sp", cells=["unnamed_vref.inc"], amp_offset="2m")
@@ -440,7 +443,7 @@ class BalanceStep(DeckTest):
         found = dict(re.findall(SETTING, run.log))
         for target, vb in zip(TARGETS, self.settings(SLOPE + SLOPE_P * RATIO)):
             self.assertAlmostEqual(float(found[str(target)]), vb, delta=1e-4 * vb)
-        mid, imbalance = run.echoed(rf"gain 3 at vb {NUMBER} V: vbp {NUMBER} V, midpoint minus vmid ({NUMBER}) mV, "
+        mid, imbalance = run.echoed(rf"gain 3 at vb {NUMBER} V: vbp {NUMBER} V, midpoint minus vref ({NUMBER}) mV, "
                                     rf"replica PMOS/NMOS conductance ({NUMBER}) % off")
         self.assertAlmostEqual(mid, 1.0, delta=1e-3)
         self.assertAlmostEqual(imbalance, 100 * (29 / 31 - 1), delta=0.01)
@@ -521,6 +524,35 @@ class Detector(DeckTest):
         """ngspice gives 0, not a failed measure, for the 140-144 us window of a 120 us run."""
         run = simulate("detector.sp", cards=[".csparam tstop = 120u"])
         self.assertFails(run, "the settling windows were not measured", ["reading_error_pct"])
+
+
+# ---------------------------------------------------------------- operating point guard
+# Every deck that reads a gain fails when g1 or g2 of the core lies more than
+# 50 mV from vref. top_test carries the same guard but needs the serial
+# port's cosimulation, which these ideal runs leave out, so it is not run here.
+GUARDED = {"gain_max.sp": "gain", "gain1_ac.sp": "peaking_db", "gain1_step.sp": None,
+           "bw_gain4.sp": "bw_mhz", "gain2_mc.sp": "error_pct", "thd.sp": None, "offset.sp": "offset_mv",
+           "gain_sweep.sp": None, "stability_sweep.sp": None, "noise.sp": "out_noise_gain1_uv",
+           "psrr.sp": "psrr_gain1_100k_db", "powerup.sp": None, "gain1_loop.sp": "phase_margin_deg"}
+
+
+class OperatingPoint(DeckTest):
+
+    def test_false_bias_on_g1_fails(self):
+        for deck, figure in GUARDED.items():
+            with self.subTest(deck=deck):
+                run = simulate(deck, cells=["false_bias.inc"])
+                self.assertFails(run, "false operating point", [figure] if figure else [])
+
+    def test_offset_on_g2_at_the_limit(self):
+        for offset, fails in ((0.04, False), (0.06, True), (-0.06, True)):
+            with self.subTest(offset=offset):
+                run = simulate("gain_max.sp", amp_offset=offset)
+                if fails:
+                    self.assertFails(run, "false operating point", ["gain"])
+                else:
+                    self.assertClean(run)
+                    self.assertIn("gain", run.values)
 
 
 if __name__ == "__main__":

@@ -205,6 +205,52 @@ class Files(unittest.TestCase):
             self.assertEqual(measure.main(["powerup", "--folder", folder]), 1)
 
 
+
+class Startup(unittest.TestCase):
+    """Gain 2 that rises to its final value after the supply ramp."""
+
+    @staticmethod
+    def record(folder, gain, stop=80e-6):
+        time = numpy.append(uneven_time(stop - 20e-9, 10e-9), stop)
+        tin = 0.05 * numpy.sin(2 * math.pi * 1e6 * time)
+        write(folder, "powerup.dat", time, 0.6 + gain(time) * tin, tin)
+
+    def test_exponential_rise(self):
+        # 2 (1 - 0.5 exp(-t / 10 us)) enters 1 % of 2 at 10 us ln 50 = 39.1 us
+        for tau, answer in ((10e-6, 40), (5e-6, 20)):
+            with tempfile.TemporaryDirectory() as folder:
+                self.record(folder, lambda t: 2 * (1 - 0.5 * numpy.exp(-t / tau)))
+                figures = measure.startup(Path(folder))
+                self.assertAlmostEqual(figures["startup_us"], answer, delta=1.01)
+                self.assertAlmostEqual(figures["gain"], 2, delta=1e-3)
+
+    def test_overshoot_from_above(self):
+        # 2 (1 + 0.2 exp(-t / 4 us)) leaves the band at 4 us ln 20 = 12.0 us
+        with tempfile.TemporaryDirectory() as folder:
+            self.record(folder, lambda t: 2 * (1 + 0.2 * numpy.exp(-t / 4e-6)))
+            self.assertAlmostEqual(measure.startup(Path(folder))["startup_us"], 12, delta=1.01)
+
+    def test_late_step_is_counted(self):
+        # a 5 % step at 50 us is the last departure, not the early rise
+        with tempfile.TemporaryDirectory() as folder:
+            self.record(folder, lambda t: 2 * (1 - 0.5 * numpy.exp(-t / 2e-6)) * (1 + 0.05 * (t < 50e-6)))
+            self.assertAlmostEqual(measure.startup(Path(folder))["startup_us"], 50, delta=1.01)
+
+    def test_unsettled_run_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.record(folder, lambda t: 2 * (1 - 0.5 * numpy.exp(-t / 20e-6)))
+            with self.assertRaises(measure.MeasureError):
+                measure.startup(Path(folder))
+
+    def test_powerup_reads_the_last_5_us(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.record(folder, lambda t: 2 * (1 + 0.02 * (t >= 75e-6)))
+            self.assertAlmostEqual(measure.powerup(Path(folder))["gain_error_pct"], 2, delta=0.01)
+
+    def test_missing_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertEqual(measure.main(["startup", "--folder", folder]), 1)
+
 class Sweep(unittest.TestCase):
 
     @staticmethod

@@ -16,7 +16,7 @@ evb    vb    0   x 0 {vdd}
 xdiv   vdd vss vhi vmid vlo vdet forvel_divider
 xfilt  vmid vfilt vss forvel_vfilter
 xvref  vfilt vref vdd vss forvel_vref
-xbal   vb vbp vhi vmid vlo vdd vss forvel_balance
+xbal   vb vbp vhi vlo vref vdd vss forvel_balance
 cwvref vref vss 20f
 cwvbp  vbp  vss 10f
 

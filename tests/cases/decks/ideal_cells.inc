@@ -73,8 +73,8 @@ r2 tap vref 20k
 * vbp follows Vb through a second-order response. Its damping follows the
 * Vb setting, sensed through an RC of 1e6 s so that it holds still during
 * a step. Below the knee vbp moves at a tenth of the rate, as near a rail.
-.subckt forvel_balance vb vbp vhi vmid vlo vdd vss
-emid  mid   shift vmid vss 1
+.subckt forvel_balance vb vbp vhi vlo vref vdd vss
+emid  mid   shift vref vss 1
 voff  shift vss   {balance_offset}
 es    sense vss   vb vss 1
 rs    sense slow  1meg
@@ -161,7 +161,7 @@ xtg2   tap2 g2   gain2  vdd vss forvel_tgate
 .subckt forvel_analog vdd vss in tin vb out atb tin_sel tin_selb gain2 gain2b atb_det atb_rep atb_vref
 xdiv    vdd vss vhi vmid vlo vdet forvel_divider
 xvref   vmid vref vdd vss forvel_vref
-xbal    vb vbp vhi vmid vlo vdd vss forvel_balance
+xbal    vb vbp vhi vlo vref vdd vss forvel_balance
 xinp    in  in_node  vref vss forvel_input
 xtin    tin tin_node vref vss forvel_input
 xcore   vdd vss in_node tin_node out vref vb vbp tin_sel tin_selb gain2 gain2b forvel_core

@@ -7,7 +7,7 @@
 .subckt forvel_analog vdd vss in tin vb out atb tin_sel tin_selb gain2 gain2b atb_det atb_rep atb_vref
 xdiv    vdd vss vhi vmid vlo vdet forvel_divider
 xvref   vmid ref vdd vss forvel_vref
-xbal    vb vbp vhi vmid vlo vdd vss forvel_balance
+xbal    vb vbp vhi vlo ref vdd vss forvel_balance
 xinp    in  in_node  ref vss forvel_input
 xtin    tin tin_node ref vss forvel_input
 xcore   vdd vss in_node tin_node out ref vb vbp tin_sel tin_selb gain2 gain2b forvel_core
