@@ -56,7 +56,7 @@ sweep: build layout
 model: build layout
 	$(RECORD) signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model 2>&1 \
 	    | tee records/model_$(CORNER).txt
-	@grep -E "^(vb|path_gain|model_gain|error_db|gain_error_db)" build/sim/model/spec/model/$(CORNER)/command.log
+	@grep -E "^(vb|path_gain|model_gain|error_db|gain_error_db|path_bw|model_bw|bw_error|bandwidth_error|parameter_detector)" build/sim/model/spec/model/$(CORNER)/command.log
 
 # Typical parameters for the logic bench, fitted from the block runs
 model-parameters: build layout

@@ -215,7 +215,7 @@ class Runner(unittest.TestCase):
             parameters = Path(folder) / "short.par"
             parameters.write_text("".join(TYPICAL.read_text().splitlines(keepends=True)[:-1]))
             result = self.expect_error("--parameters", parameters)
-            self.assertIn("24 of the 25 parameters", result.stderr)
+            self.assertIn("31 of the 32 parameters", result.stderr)
 
     def test_missing_simulator(self):
         with tempfile.TemporaryDirectory() as folder:

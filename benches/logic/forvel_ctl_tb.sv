@@ -174,6 +174,7 @@ module forvel_ctl_tb;
     localparam real GAIN_TOLERANCE = 0.05;
     localparam real TONE_LEAK      = 0.01;
     localparam real ATB_TOLERANCE  = 1e-3;        // V
+    localparam real READ_SCALE     = 1.18;        // s of the datasheet's reading s (rep - det)
     localparam real READ_TOLERANCE = 0.10;
 
     logic [15:0] reached = '0;
@@ -182,7 +183,7 @@ module forvel_ctl_tb;
 
     // An unknown register selects 0.0 in the model's real multiplexers, so it
     // runs open loop from a 0 V input and its detector holds about 125 V.
-    // The detector decays over 20 us, hence the longer settle afterwards.
+    // The detector decays over about 20 us, hence the longer settle afterwards.
     always @(control)
         if ($isunknown(control)) saw_unknown = 1;
 
@@ -229,8 +230,8 @@ module forvel_ctl_tb;
                 2'b11: level = analog.vref;
             endcase
             if ($abs(atb - level) > atb_error) atb_error = $abs(atb - level);
-            if (analog.detector_scale * (analog.detector_rep - atb) > reading)
-                reading = analog.detector_scale * (analog.detector_rep - atb);
+            if (READ_SCALE * (analog.detector_rep - atb) > reading)
+                reading = READ_SCALE * (analog.detector_rep - atb);
         end
         amplitude = 2.0 / SAMPLES * $sqrt(out_cos ** 2 + out_sin ** 2);
         gain      = $sqrt(out_cos ** 2 + out_sin ** 2) / $sqrt(tin_cos ** 2 + tin_sin ** 2);

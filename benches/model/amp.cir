@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* amp.cir   open-loop response of the amplifier at two loads
+* amp.cir   open-loop gain of the amplifier at two loads
 * ------------------------------------------------------------------------
 
 *----------------------------------------------------------------
@@ -38,18 +38,18 @@ rload_heavy out_heavy vref 4.5k
 * Control
 *----------------------------------------------------------------
 .control
-ac dec 40 1k 2g
-let a_light = abs(v(out_light))
-let a_heavy = abs(v(out_heavy))
-let phase_light = 180/pi*cph(v(out_light))
-let phase_heavy = 180/pi*cph(v(out_heavy))
-meas ac a0_light find a_light at=1e3
-meas ac a0_heavy find a_heavy at=1e3
-meas ac fu_light when a_light=1
-meas ac fu_heavy when a_heavy=1
-meas ac phase_fu_light find phase_light when a_light=1
-meas ac phase_fu_heavy find phase_heavy when a_heavy=1
-print a0_light a0_heavy fu_light fu_heavy phase_fu_light phase_fu_heavy
+op
+let offset_light = v(inn_light) - v(vref)
+let offset_heavy = v(inn_heavy) - v(vref)
+if abs(offset_light) > 50m or abs(offset_heavy) > 50m
+  echo "amp: inn_light sits $&offset_light V and inn_heavy $&offset_heavy V from vref, more than 50 mV"
+  quit 1
+end
+
+ac lin 1 1k 1k
+let a0_light = abs(v(out_light))
+let a0_heavy = abs(v(out_heavy))
+print a0_light a0_heavy
 .endc
 
 .end

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* element.cir   gain element conductance against Vb
+* element.cir   gain element conductance and tap capacitance against Vb
 * ------------------------------------------------------------------------
 
 *----------------------------------------------------------------
@@ -43,6 +43,10 @@ xn_lo    tn_lo    ref vb  vdd vdd vss forvel_gain
 xp_hi    tp_hi    ref vss vbp vdd vss forvel_gain
 xp_lo    tp_lo    ref vss vbp vdd vss forvel_gain
 
+* One more element, tap at vref, takes a test tone for its capacitance.
+vtap     ttap     ref dc 0 ac 1
+xtap     ttap     ref vb  vbp vdd vss forvel_gain
+
 *----------------------------------------------------------------
 * Control
 *----------------------------------------------------------------
@@ -52,6 +56,21 @@ let g_both = (i(vboth_lo) - i(vboth_hi))/20m
 let g_n    = (i(vn_lo) - i(vn_hi))/20m
 let g_p    = (i(vp_lo) - i(vp_hi))/20m
 wrdata element.dat v(vb) v(vref) v(vbp) g_both g_n g_p v(vdd)
+
+* tap capacitance at every fourth point of the sweep
+* The counter is kept in the constants plot, which every AC run can see.
+setplot const
+let point = 0
+while const.point <= 64
+  alter vx dc = const.point/64
+  ac lin 1 10meg 10meg
+  let index = const.point
+  let g_tap = -real(i(vtap))
+  let c_tap = -imag(i(vtap))/(2*pi*10meg)
+  echo "tap $&index $&g_tap $&c_tap"
+  destroy
+  let const.point = const.point + 4
+end
 .endc
 
 .end

@@ -38,11 +38,35 @@ xpoint_4 vdd vss sig tsig low high mid vbs_4 forvel_model_point
 
 .save v(xpoint_1.out) v(xpoint_2.out) v(xpoint_3.out) v(xpoint_4.out)
 + v(xpoint_1.in) v(xpoint_2.in) v(xpoint_3.in) v(xpoint_4.in)
++ v(xpoint_1.xdut.xcore.g1) v(xpoint_2.xdut.xcore.g1) v(xpoint_3.xdut.xcore.g1) v(xpoint_4.xdut.xcore.g1)
++ v(xpoint_1.xdut.xcore.g2) v(xpoint_2.xdut.xcore.g2) v(xpoint_3.xdut.xcore.g2) v(xpoint_4.xdut.xcore.g2)
++ v(xpoint_1.xdut.vref) v(xpoint_2.xdut.vref) v(xpoint_3.xdut.vref) v(xpoint_4.xdut.vref)
 
 *----------------------------------------------------------------
 * Control
 *----------------------------------------------------------------
 .control
+
+* operating point, both amplifier inputs at vref
+op
+let g1_1 = v(xpoint_1.xdut.xcore.g1) - v(xpoint_1.xdut.vref)
+let g1_2 = v(xpoint_2.xdut.xcore.g1) - v(xpoint_2.xdut.vref)
+let g1_3 = v(xpoint_3.xdut.xcore.g1) - v(xpoint_3.xdut.vref)
+let g1_4 = v(xpoint_4.xdut.xcore.g1) - v(xpoint_4.xdut.vref)
+let g2_1 = v(xpoint_1.xdut.xcore.g2) - v(xpoint_1.xdut.vref)
+let g2_2 = v(xpoint_2.xdut.xcore.g2) - v(xpoint_2.xdut.vref)
+let g2_3 = v(xpoint_3.xdut.xcore.g2) - v(xpoint_3.xdut.vref)
+let g2_4 = v(xpoint_4.xdut.xcore.g2) - v(xpoint_4.xdut.vref)
+if abs(g1_1) > 50m or abs(g1_2) > 50m or abs(g1_3) > 50m or abs(g1_4) > 50m
+  echo "path: xdut.xcore.g1 from xdut.vref at points 1 to 4: $&g1_1 $&g1_2 $&g1_3 $&g1_4 V, more than 50 mV"
+  quit 1
+end
+if abs(g2_1) > 50m or abs(g2_2) > 50m or abs(g2_3) > 50m or abs(g2_4) > 50m
+  echo "path: xdut.xcore.g2 from xdut.vref at points 1 to 4: $&g2_1 $&g2_2 $&g2_3 $&g2_4 V, more than 50 mV"
+  quit 1
+end
+
+* gain at 1 MHz
 ac lin 1 1e6 1e6
 let path_gain_1 = abs(v(xpoint_1.out)/v(xpoint_1.in))
 let path_gain_2 = abs(v(xpoint_2.out)/v(xpoint_2.in))
