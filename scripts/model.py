@@ -695,7 +695,7 @@ def main():
         print(f"error_db_{index + 1} = {error:.4f}")
 
     # bandwidth at gains 1 and 4
-    log = run_block("bandwidth", folder, header, netlist)
+    log = run_block("bandwidth", folder, header, netlist, f".param vb_guess={vbs[-1]:.9g}\n")
     path = printed(log, ["vb_gain4", "bw_gain1", "bw_gain4"])
     model = model_bandwidths(folder, parameter_file, vdd, [0.0, path["vb_gain4"]])
     misses = []

@@ -470,7 +470,7 @@ class IdealDecks(unittest.TestCase):
         self.assertIn("xdut.xcore.g2", str(caught.exception))
 
     def test_bandwidth_at_gains_1_and_4(self):
-        log = self.block("bandwidth")
+        log = self.block("bandwidth", f".param vb_guess={ideal.vb_for(3.9):.4f}\n")
         found = model.printed(log, ["vb_gain4", "bw_gain1", "bw_gain4"])
         vb = ideal.vb_for(4)
         self.assertAlmostEqual(found["vb_gain4"], vb, delta=1e-3)
@@ -479,10 +479,11 @@ class IdealDecks(unittest.TestCase):
             self.assertAlmostEqual(found[key] / answer, 1, delta=0.01, msg=key)
 
     def test_bandwidth_fails_off_its_operating_point_or_short_of_gain_4(self):
+        guess = f".param vb_guess={ideal.vb_for(3.9):.4f}\n"
         for extra, message in ((".param amp_offset=-0.08\n", "xdut.xcore.g2"),
                                (".param element_slope=50u element_slope_p=40u\n", "gain 4 not reached")):
             with self.assertRaises(model.ModelError) as caught:
-                self.block("bandwidth", extra)
+                self.block("bandwidth", guess + extra)
             self.assertIn(message, str(caught.exception))
 
     def test_response_and_feedback(self):

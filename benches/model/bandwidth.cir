@@ -3,7 +3,10 @@
 * ------------------------------------------------------------------------
 
 * Gain 1 is Vb at 0. For gain 4, Vb is found by bisection on the gain at
-* 1 MHz, as in the whole-circuit bench bw_gain4.
+* 1 MHz, as in the whole-circuit bench bw_gain4, from 50 mV below to 150 mV
+* above .param vb_guess, which the model command sets near gain 4. Every
+* step costs an operating point, which at the cold corners needs gmin
+* stepping, hence the narrow range.
 
 *----------------------------------------------------------------
 * Force
@@ -32,7 +35,8 @@ vvb_4  vbs_4 0   0
 xgain_1 vdd vss sig tsig low high mid vbs_1 forvel_model_point
 xgain_4 vdd vss sig tsig low high mid vbs_4 forvel_model_point
 
-.csparam supply = {vdd}
+.csparam search_low = {max(vb_guess - 0.05, 0)}
+.csparam search_high = {min(vb_guess + 0.15, vdd)}
 
 .save v(xgain_1.out) v(xgain_4.out) v(xgain_1.in) v(xgain_4.in)
 + v(xgain_1.xdut.xcore.g1) v(xgain_4.xdut.xcore.g1) v(xgain_1.xdut.xcore.g2) v(xgain_4.xdut.xcore.g2)
@@ -47,11 +51,11 @@ xgain_4 vdd vss sig tsig low high mid vbs_4 forvel_model_point
 
 * Vb search for gain 4
 setplot const
-let vb_low = 0
-let vb_high = supply
+let vb_low = search_low
+let vb_high = search_high
 let vb_try = 0
 let step = 0
-while const.step < 14
+while const.step < 11
   let const.vb_try = (const.vb_low + const.vb_high)/2
   alter vvb_4 dc = $&const.vb_try
   ac lin 1 1e6 1e6
