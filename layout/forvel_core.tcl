@@ -918,12 +918,15 @@ proc core {} {
     rect m6 [expr {$cx + $wc / 2.0 - 1.84}] [expr {$cy + $lc / 2.0 - 1.84}] [expr {$xi + 0.82}] [expr {$yinf0 + 0.82}]
 
     # vdd to the gates' well tie, the isolated well's ring and the
-    # amplifier's well tie
+    # amplifier's well tie. The ring's corner lies left of the gates' row,
+    # and a metal1 run along the tie height joins its strap to the row.
+    # LVS passes without the run, as the ring is on no schematic device.
     lassign [at xtg1 vdd] xt1 yt1
     lassign [at xgain vdd] xd yd
     vwire m2 $xd $yt1 $yd
     via 1 $xd $yt1
     via 1 $xd $yd
+    hwire m1 $yt1 $xd [lindex [at xtgtin vdd] 0]
     lassign [at xamp vdd] xn yn
     set xw [expr {$ax0 - 0.5}]
     hwire m1 $yt1 $xt1 $xw
