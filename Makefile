@@ -112,7 +112,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout layout-png
 
-layout: build/gds/forvel_core.gds
+layout: build/gds/forvel_core.gds build/pex/forvel_core.spice
 
 build/gds/forvel_core.gds: layout/forvel_core.tcl layout/add_extblock.py
 	@mkdir -p build/layout build/gds
@@ -120,6 +120,16 @@ build/gds/forvel_core.gds: layout/forvel_core.tcl layout/add_extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/forvel_core.tcl > build/layout/magic.log 2>&1
 	@test -s build/layout/forvel_core.gds || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON) layout/add_extblock.py build/layout/forvel_core.gds $@
+
+# The extraction that the sign-off simulates, with each rppd body's
+# capacitance moved onto the two ends of its resistor
+build/pex/forvel_core.spice: build/gds/forvel_core.gds layout/extract.tcl layout/merge_bodies.py circuits/forvel_core.spice
+	@mkdir -p build/pex
+	rm -f build/pex/*
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/pex/magic.log 2>&1
+	@test -s build/pex/forvel_core.magic.spice || { tail -20 build/pex/magic.log; exit 1; }
+	$(PYTHON) layout/merge_bodies.py build/pex/forvel_core_flat.ext build/pex/forvel_core.magic.spice \
+	    circuits/forvel_core.spice $@ --source $<
 
 # Plot of the drawn core for the documentation
 layout-png: doc/forvel_core_layout.png

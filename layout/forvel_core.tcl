@@ -98,6 +98,12 @@ proc pin {name layer x y} {
     label $name c $layer
 }
 
+# A label on a wire already drawn, naming an inner net in the extraction
+proc netname {net layer x y} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    label $net c $layer
+}
+
 # Substrate or well tie along a box: contact row, implant and metal1
 proc tie {kind x0 y0 x1 y1} {
     if {$kind eq "p"} {
@@ -965,6 +971,16 @@ proc core {} {
     pin tin_selb m2 {*}[at xtgin en]
     pin gain2 m2 {*}[at xtg2 en]
     pin gain2b m2 {*}[at xtg1 en]
+
+    # inner nets, named as in the schematic so that benches can probe them
+    lassign [at xres tap1top] xt yt
+    lassign [at xgain tap] - ye
+    lassign [at xtg2 stack] xa2
+    lassign [at xres tap2left] xr y2
+    netname g1 m2 [expr {([lindex [at xtgtin right] 0] + [lindex [at xtgin left] 0]) / 2.0}] $yg2
+    netname g2 m2 [expr {([lindex [at xtg1 right] 0] + $xg) / 2.0}] $yg2
+    netname tap1 m3 $xt [expr {($yt + $ye) / 2.0}]
+    netname tap2 m2 [expr {($xa2 + $xr) / 2.0}] $y2
 }
 
 # ---------------------------------------------------------------- build
