@@ -98,6 +98,12 @@ proc pin {name layer x y} {
     label $name c $layer
 }
 
+# A label on a wire already drawn, naming an inner net in the extraction
+proc netname {net layer x y} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    label $net c $layer
+}
+
 # Substrate or well tie along a box: contact row, implant and metal1
 proc tie {kind x0 y0 x1 y1} {
     if {$kind eq "p"} {
@@ -918,12 +924,15 @@ proc core {} {
     rect m6 [expr {$cx + $wc / 2.0 - 1.84}] [expr {$cy + $lc / 2.0 - 1.84}] [expr {$xi + 0.82}] [expr {$yinf0 + 0.82}]
 
     # vdd to the gates' well tie, the isolated well's ring and the
-    # amplifier's well tie
+    # amplifier's well tie. The ring's corner lies left of the gates' row,
+    # and a metal1 run along the tie height joins its strap to the row.
+    # LVS passes without the run, as the ring is on no schematic device.
     lassign [at xtg1 vdd] xt1 yt1
     lassign [at xgain vdd] xd yd
     vwire m2 $xd $yt1 $yd
     via 1 $xd $yt1
     via 1 $xd $yd
+    hwire m1 $yt1 $xd [lindex [at xtgtin vdd] 0]
     lassign [at xamp vdd] xn yn
     set xw [expr {$ax0 - 0.5}]
     hwire m1 $yt1 $xt1 $xw
@@ -962,6 +971,16 @@ proc core {} {
     pin tin_selb m2 {*}[at xtgin en]
     pin gain2 m2 {*}[at xtg2 en]
     pin gain2b m2 {*}[at xtg1 en]
+
+    # inner nets, named as in the schematic so that benches can probe them
+    lassign [at xres tap1top] xt yt
+    lassign [at xgain tap] - ye
+    lassign [at xtg2 stack] xa2
+    lassign [at xres tap2left] xr y2
+    netname g1 m2 [expr {([lindex [at xtgtin right] 0] + [lindex [at xtgin left] 0]) / 2.0}] $yg2
+    netname g2 m2 [expr {([lindex [at xtg1 right] 0] + $xg) / 2.0}] $yg2
+    netname tap1 m3 $xt [expr {($yt + $ye) / 2.0}]
+    netname tap2 m2 [expr {($xa2 + $xr) / 2.0}] $y2
 }
 
 # ---------------------------------------------------------------- build
