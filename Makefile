@@ -52,9 +52,9 @@ sweep: build layout
 	    --model build/sim/model/spec/model/$(CORNER)/forvel_model.par \
 	    --output build/sweep/gain_$(CORNER).png --title "forvel, extracted core, $(CORNER)"
 
-# Gain against Vb on a fine grid, each setting with its operating point checked
+# Gain against Vb at 133 settings from 0 to 1.32 V, each with its operating point checked
 vb-sweep: build layout
-	$(RECORD) signoff sim $(CONFIG) gain_sweep --corner $(CORNER) --at sweep_points=64 \
+	$(RECORD) signoff sim $(CONFIG) gain_sweep --corner $(CORNER) --at sweep_points=133 --at sweep_from=0 \
 	    --out build/sim/vb_sweep 2>&1 | tee records/vb_sweep_$(CORNER).txt
 
 # Start-up time after supply ramps of 1 us, 100 us and 1 ms, test-mode gain 2
@@ -132,7 +132,7 @@ build/gds/forvel_core.gds: layout/forvel_core.tcl layout/add_extblock.py
 	$(PYTHON) layout/add_extblock.py build/layout/forvel_core.gds $@
 
 # The extraction that the sign-off simulates, with each rppd body's
-# capacitance moved onto the two ends of its resistor
+# coupling moved onto the two ends of its resistor
 build/pex/forvel_core.spice: build/gds/forvel_core.gds layout/extract.tcl layout/merge_bodies.py circuits/forvel_core.spice
 	@mkdir -p build/pex
 	rm -f build/pex/*

@@ -11,9 +11,10 @@ Forvel gain_sweep: gain and bandwidth against Vb
 *----------------------------------------------------------------
 * Parameters
 *----------------------------------------------------------------
-* Vb = 0, then sweep_points - 1 settings from 0.35 V to 1.32 V
-.param sweep_points=12
+* Vb = 0, then sweep_points - 1 settings from sweep_from to 1.32 V
+.param sweep_points=12 sweep_from=0.35
 .csparam points = {sweep_points}
+.csparam from = {sweep_from}
 
 *----------------------------------------------------------------
 * Force
@@ -32,7 +33,7 @@ vvb    vbs  0  0
 .control
 let step = 0
 while step < points
-  let vb_now = 0.35 + step*(1.32 - 0.35)/(points - 1)
+  let vb_now = from + step*(1.32 - from)/(points - 1)
   if step = 0
     let vb_now = 0
   end

@@ -62,8 +62,9 @@ def read_ext(text):
         if len(rest) != 10:
             raise MergeError(f"line {number} of the .ext: resistor {model} has {len(rest)} fields "
                              "after its parameters, not a substrate, a body and two ends")
-        body, first, second = rest[1], rest[4], rest[7]
-        resistors.append({"model": model, "body": body, "ends": (first, second), "line": number})
+        substrate, body, first, second = rest[0], rest[1], rest[4], rest[7]
+        resistors.append({"model": model, "substrate": substrate, "body": body, "ends": (first, second),
+                          "line": number})
 
     def resolve(name):
         seen = set()
@@ -73,6 +74,7 @@ def read_ext(text):
         return name
 
     for resistor in resistors:
+        resistor["substrate"] = resolve(resistor["substrate"])
         resistor["body"] = resolve(resistor["body"])
         resistor["ends"] = tuple(resolve(end) for end in resistor["ends"])
     names = {name: resolve(name) for name in aliases}
@@ -166,9 +168,12 @@ def floating(devices, capacitors, ports):
 def merge(devices, capacitors, resistors, ports):
     """Capacitors with every rppd body replaced by its two ends, half each.
 
-    Returns the capacitors by node pair, the bodies with their ends, and the
-    capacitance that landed between a node and itself (a body's share to
-    an end of its own resistor, or a dummy bar with both ends on one net).
+    A body's capacitance to its own substrate terminal is dropped, because
+    the kit's rppd model already holds it between the ends and that
+    terminal. Returns the capacitors by node pair, the bodies with their
+    ends, the capacitance that landed between a node and itself (a body's
+    share to an end of its own resistor, or a dummy bar with both ends on
+    one net) and the capacitance left to the model.
     """
     wired = set(ports)
     for device in devices:
@@ -179,6 +184,7 @@ def merge(devices, capacitors, resistors, ports):
         owners[resistor["body"]].append(resistor)
 
     ends = {}
+    substrates = {}
     for node in floating(devices, capacitors, ports):
         found = owners.get(node, [])
         if len(found) != 1:
@@ -190,6 +196,7 @@ def merge(devices, capacitors, resistors, ports):
                 raise MergeError(f"resistor body {node} (.ext line {resistor['line']}) has an end "
                                  f"{end} that no device or port reaches")
         ends[node] = resistor["ends"]
+        substrates[node] = resistor["substrate"]
 
     # The .ext and the netlist must come from one extraction.
     for model in {resistor["model"] for resistor in resistors}:
@@ -208,7 +215,11 @@ def merge(devices, capacitors, resistors, ports):
     # to make the sums and the output the same on every run.
     pairs = {}
     shorted = 0.0
+    modelled = 0.0
     for first, second, capacitance in sorted(capacitors):
+        if substrates.get(first) == second or substrates.get(second) == first:
+            modelled += capacitance
+            continue
         for one, share in spread(first):
             for other, part in spread(second):
                 amount = capacitance * share * part
@@ -217,7 +228,7 @@ def merge(devices, capacitors, resistors, ports):
                     continue
                 key = tuple(sorted((one, other)))
                 pairs[key] = pairs.get(key, 0.0) + amount
-    return dict(sorted(pairs.items())), ends, shorted
+    return dict(sorted(pairs.items())), ends, shorted, modelled
 
 
 # ---------------------------------------------------------------- output
@@ -266,7 +277,7 @@ def main(argv=None):
             ports = schematic_ports(file.read(), args.cell)
         ports = port_nodes(ports, devices, capacitors, aliases)
 
-        pairs, ends, shorted = merge(devices, capacitors, resistors, ports)
+        pairs, ends, shorted, modelled = merge(devices, capacitors, resistors, ports)
         merged = [(first, second, capacitance) for (first, second), capacitance in pairs.items()]
         left = floating(devices, merged, ports)
         if left:
@@ -280,7 +291,8 @@ def main(argv=None):
     written = sum(1 for capacitance in pairs.values() if capacitance > 0)
     print(f"{args.output}: {len(devices)} devices, {len(ends)} rppd bodies merged, "
           f"{written} capacitors, {sum(pairs.values()) * 1e15:.2f} fF "
-          f"of {total * 1e15:.2f} fF extracted ({shorted * 1e15:.2f} fF now between a node and itself)")
+          f"of {total * 1e15:.2f} fF extracted ({modelled * 1e15:.2f} fF from the bodies to their substrate "
+          f"left to the rppd model, {shorted * 1e15:.2f} fF now between a node and itself)")
     return 0
 
 

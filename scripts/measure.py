@@ -161,9 +161,13 @@ def startup(folder):
     before = period_gain(time, wave, stop - 10e-6, stop - 5e-6)
     if not abs(figures["gain"] / before - 1) <= STARTUP["drift"]:
         raise MeasureError(f"the gain still drifts at the end of the run ({before:.5g} then {figures['gain']:.5g})")
+    # ngspice's first point after a start with uic can lie a little past 0, so
+    # the periods start at the first whole microsecond, and the time before
+    # it counts as unsettled.
+    first = math.ceil(time[0] * 1e6 - 1e-6)
     periods = round(stop * 1e6)
-    settled = 0.0
-    for index in range(periods):
+    settled = first * 1e-6
+    for index in range(first, periods):
         start = index * 1e-6
         gain = period_gain(time, wave, start, start + 1e-6)
         if not abs(gain / figures["gain"] - 1) <= STARTUP["band"]:

@@ -224,6 +224,14 @@ class Startup(unittest.TestCase):
                 self.assertAlmostEqual(figures["startup_us"], answer, delta=1.01)
                 self.assertAlmostEqual(figures["gain"], 2, delta=1e-3)
 
+    def test_first_point_after_zero(self):
+        # ngspice starts a uic run a little after 0; the first period is then unsettled
+        with tempfile.TemporaryDirectory() as folder:
+            time = numpy.append(uneven_time(80e-6 - 20e-9, 10e-9)[1:] + 2e-11, 80e-6)
+            tin = 0.05 * numpy.sin(2 * math.pi * 1e6 * time)
+            write(folder, "powerup.dat", time, 0.6 + 2 * tin, tin)
+            self.assertAlmostEqual(measure.startup(Path(folder))["startup_us"], 1, delta=1e-9)
+
     def test_overshoot_from_above(self):
         # 2 (1 + 0.2 exp(-t / 4 us)) leaves the band at 4 us ln 20 = 12.0 us
         with tempfile.TemporaryDirectory() as folder:

@@ -53,11 +53,11 @@ SCHEMATIC = """* pair of bars
 .ends pair
 """
 
-# Expected capacitance by node pair, in fF, and between a node and itself
+# Expected capacitance by node pair, in fF, between a node and itself, and
+# from the bodies to their substrate terminal (vss), which the kit's rppd
+# model holds and the merge drops
 EXPECTED = {
-    ("a", "vss"):  0.3 + 0.5,
-    ("m#", "vss"): 0.5 + 1.0,
-    ("b", "vss"):  1.0,
+    ("a", "vss"):  0.3,
     ("a", "x"):    0.2,
     ("m#", "x"):   0.2,
     ("a", "m#"):   0.05 + 0.3,
@@ -65,6 +65,7 @@ EXPECTED = {
     ("b", "m#"):   0.05,
 }
 SHORTED = 0.05 + 0.3
+MODELLED = 1.0 + 2.0
 TOTAL = 4.5
 
 
@@ -106,29 +107,31 @@ class KnownAnswer(unittest.TestCase):
         self.assertAlmostEqual(merge_bodies.value("2meg"), 2e6)
 
     def test_bodies_found_from_the_ext(self):
-        _, ends, _ = run(EXT_HEAD + BAR_A + BAR_B, spice())
+        _, ends, _, _ = run(EXT_HEAD + BAR_A + BAR_B, spice())
         self.assertEqual(ends, {"ba#": ("a", "m#"), "bb#": ("m#", "b")})
 
     def test_half_to_each_end(self):
-        pairs, _, shorted = run(EXT_HEAD + BAR_A + BAR_B, spice())
+        pairs, _, shorted, modelled = run(EXT_HEAD + BAR_A + BAR_B, spice())
         self.assertEqual(set(pairs), set(EXPECTED))
+        self.assertAlmostEqual(modelled / FF, MODELLED, places=9)
         for pair, capacitance in EXPECTED.items():
             self.assertAlmostEqual(pairs[pair] / FF, capacitance, places=9, msg=str(pair))
         self.assertAlmostEqual(shorted / FF, SHORTED, places=9)
 
     def test_total_kept(self):
-        pairs, _, shorted = run(EXT_HEAD + BAR_A + BAR_B, spice())
-        self.assertAlmostEqual((sum(pairs.values()) + shorted) / FF, TOTAL, places=9)
+        pairs, _, shorted, modelled = run(EXT_HEAD + BAR_A + BAR_B, spice())
+        self.assertAlmostEqual((sum(pairs.values()) + shorted + modelled) / FF, TOTAL, places=9)
 
     def test_order_of_bars_in_the_ext(self):
-        pairs, _, _ = run(EXT_HEAD + BAR_B + BAR_A, spice())
+        pairs, _, _, _ = run(EXT_HEAD + BAR_B + BAR_A, spice())
         for pair, capacitance in EXPECTED.items():
             self.assertAlmostEqual(pairs[pair] / FF, capacitance, places=9)
 
     def test_nothing_to_merge(self):
-        pairs, ends, shorted = run(EXT_HEAD, spice("C0 a vss 0.3f\nC1 b x 0.7f\n"))
+        pairs, ends, shorted, modelled = run(EXT_HEAD, spice("C0 a vss 0.3f\nC1 b x 0.7f\n"))
         self.assertEqual(ends, {})
         self.assertEqual(shorted, 0)
+        self.assertEqual(modelled, 0)
         self.assertAlmostEqual(pairs[("a", "vss")] / FF, 0.3)
         self.assertAlmostEqual(pairs[("b", "x")] / FF, 0.7)
 
