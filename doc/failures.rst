@@ -347,3 +347,207 @@ windows, balance_step judges the peak-to-peak of vbp over the last 10 us
 and fails when no setting was counted. vref_step's figures at the five
 corners did not change, nor did balance_step's at typical when run with
 the divider of that time (0.70 %).
+
+25. THD at gain 2 under mismatch beyond the 20 seeds of the row
+---------------------------------------------------------------
+
+Over 60 fixed seeds at slow_cold, three samples read above -30 dBc
+(samples 36, 57 and 46: -29.55, -29.76 and -29.83 dBc; mean -33.65,
+sigma 1.69 dB), while the 20 seeds that the row ran all passed. The worst
+samples carried a second harmonic near -31 dBc against -43 dBc nominal.
+The signed second harmonic of the 60 samples was fitted against three DC
+figures of each sample's operating point, and the fit explains 99 % of
+its variance (residual 0.14 % of the fundamental):
+
+- the amplifier's input offset, which sits across the element as
+  V0 = tap1 - vref: 0.20 % per mV, sigma 3.9 mV;
+- the balance servo's offset (replica midpoint against its reference):
+  0.39 % per mV, sigma 2.1 mV;
+- the follower's offset (vref against vmid), which moves the element's
+  source against the replicas' source: 0.18 % per mV, sigma 3.8 mV.
+
+Near threshold the element's conductance is exponential in its channel
+potentials, so a DC voltage V0 across it turns its third-order term into a
+second harmonic of 6 V0 / a times the third (a = 50 mV peak across the
+element at 200 mVpp and gain 2), which matches the first slope. The
+servo's balance was taken across 30 mV of replica drain voltage, so 1 mV
+of its offset moved the NMOS to PMOS current ratio by several percent.
+The runs are `signoff sim` of the thd bench with the operating point
+printed (scratch copy, extracted core, commit a254b7a). The row now runs
+60 seeds.
+
+26. Replica span of 60 mV alone
+-------------------------------
+
+The divider's taps were moved to 60 mV either side of vmid, which halves
+the servo offset's effect in strong inversion and cuts it more in weak
+inversion. Runs with an offset injected into the servo input gave 0.24 %
+per mV against 0.39 % per mV, but the nominal second harmonic rose from
+0.69 to 0.88 % of the fundamental, because the servo balances the
+replicas' currents at the span rather than the element's curvature at
+zero. Replayed on the 60 samples of entry 25, the worst sample would read
+-30.1 dBc. Kept, but not enough on its own (scratch runs at slow_cold,
+extracted core).
+
+27. Servo midpoint held at the element's operating point
+--------------------------------------------------------
+
+The servo reference was taken from vref + (out - vref)/2 through two RC
+sections, which is vref + V0 at gain 2, with the replicas' bodies on
+vref. Near threshold the replicas then share the element's operating
+point, and the injected runs confirmed it: the offset slope fell from
+0.20 to 0.05 % per mV and the follower's from 0.18 to 0.05 % per mV, and
+20 samples at slow_cold read -33.5 dBc in the mean with a sigma of
+0.94 dB. The DC operating point of the schematic path then failed every
+convergence aid at typical (Vb = 0.66 V) and fast_cold (Vb = 0.825 V),
+where the servo's reference follows out while the servo moves the gain
+that sets out, and a state with out and vbp both at a rail is consistent.
+Tying the reference to vref instead brought the operating point back. The
+out-to-servo path was dropped, since a second DC state is a start-up
+hazard in silicon as well (`signoff sim ... offset --schematic` at
+typical and fast_cold, scratch copy).
+
+28. Replicas referred to vref
+-----------------------------
+
+With the servo reference, the replica midpoint and the replica bodies on
+vref, the follower's offset leaves the balance (0.05 % per mV), and a
+servo pair of four times the area (four fingers of 1/8 um) halves the
+servo's own offset. The nominal second harmonic rose at the hot corners
+(THD -34.9 dBc at fast_hot against -36.2 dBc before), because the servo,
+balancing equal replica currents at 60 mV, leaves the element about 6 mV
+from the operating point where its second harmonic vanishes. A bench of
+the element alone, driven at 50 mV peak at the Vb for gain 2, gave the
+element's second harmonic against a DC offset and against the PMOS width
+(schematic, five corners): a PMOS 15 % narrower than the NMOS-matched
+width moves the zero to V0 near 0 at slow_cold and lowers the third
+harmonic as well (3.50 to 3.23 % of the element current), since the
+narrower PMOS carries its share at a higher overdrive. The element's
+PMOS and its replica are now 30.6/2 um. The maximum gain at slow_hot is
+4.74 (extracted, `signoff sim ... gain_max`), so the stretch figure holds.
+
+29. Result of the THD repair
+----------------------------
+
+With entries 26, 28 and the narrower PMOS, the nominal THD at 200 mVpp and
+gain 2 is -36.3 dBc at slow_cold (second harmonic 0.09 % of the
+fundamental), -39.5 at typical, -38.5 at slow_hot, -36.9 at fast_hot and
+-34.9 dBc at fast_cold, where the systematic amplifier offset of -7.3 mV
+gives the second harmonic (extracted core, `signoff sim` of the thd bench
+with the operating point printed). The 60 seeds at slow_cold read -32.28
+dBc at worst (sample 33, whose amplifier offset is -11.0 mV), -35.44 dBc
+in the mean, sigma 0.94 dB; the amplifier's offset is now the largest
+term. One of those 60 runs lost its operating point on the floating rppd
+bodies of entry 31 and was repeated after entry 32.
+
+30. VDD ring of the isolated well left open
+-------------------------------------------
+
+The n-well ring around the gain element's isolated p-well, and the nBuLay
+under it, reached VDD through a Metal2 strap from the ring's lower left
+corner down to the height of the gates' well tie. The tie row ends 3.4 um
+to the right of that corner, so the strap's via landed on a pad of its
+own. The ring and the buried layer formed a net that only capacitors
+reached (1.46 fF to vref, 1.26 fF to vss). LVS passed because the ring
+belongs to no schematic device; in silicon the buried layer would have
+floated between the vref p-well and the substrate. In the extracted core
+this net made the operating point at fast_cold and Vb = 0.86 V fail every
+convergence aid, and ngspice fell back to a pseudo-transient solution with
+g1 at 0.153 V against vref at 0.654 V and a gain of 3.5e-5 at 1 MHz. A
+Metal1 run along the tie height now joins the strap to the tie row, and
+the extraction shows the buried layer on vdd (`signoff extract`, and a
+scratch Vb grid of 61 points from 0.60 to 0.90 V at fast_cold with no
+fallback).
+
+31. rppd bodies that only capacitors reach
+------------------------------------------
+
+The other 33 nets of that kind were not drawn pieces but the bodies of
+the 33 rppd bars. The kit's Magic tech file makes the poly body the
+device's identifier region (`device rsubcircuit rppd pres *poly`), and
+Magic 8.3.629 writes that region as a node of its own, with about 1.3 fF
+to the substrate and a little to its bar's heads and its neighbours, that
+joins no terminal. No drawn wire can reach it. The sign-off ties each
+such node to ground through 1e15 Ohm, and a scratch Vb grid of 133 points
+at each corner still failed at typical (Vb = 0.25 V, g1 0.829 V against
+vref 0.594 V) and at slow_cold (Vb = 0.03 V). The core is now extracted by
+the project (`layout/extract.tcl`, Magic with the kit's rc file) and
+`layout/merge_bodies.py` puts each body's coupling on the two ends of its
+bar, half to each, with the bodies matched to their bars from Magic's
+.ext file. A first version also moved each body's capacitance to the
+substrate onto the ends, which counted it twice, since the kit's rppd
+model holds it on the bar's bn terminal (1.50 fF for a 9.5/1 um bar, by
+an AC run of the model): the maximum gain at slow_hot fell from 4.703 to
+4.699 and the gain-1 peaking rose by 6 to 9 %. That share is now left to
+the model. The sign-off simulates this netlist (`extracted` in the core's
+cell), which holds no node that only capacitors reach.
+
+32. Operating point lost on the extracted core
+----------------------------------------------
+
+With the bodies merged, single Vb settings still failed Newton, gmin
+stepping and source stepping: fast_cold at Vb = 0.14 V (scratch grid),
+typical at 0.964 V in the bw_gain4 bisection, and one of the 60 THD seeds
+at slow_cold. On the way the kit's resistor models reported voltages past
+their limits and the node voltages turned to NaN, and ngspice's transient
+fallback either stopped on a time step too small or ran its default 10 us,
+too short for the input bias and the supply filter to settle, and
+returned g1 up to 0.26 V from vref. The failing settings moved with small
+changes to the netlist, so the cause is the DC solve, not one device. The
+simulator options now carry rshunt = 1e15 Ohm (under 1 fA from any node)
+and a 200 us fallback, and every bench that reads a gain fails when g1 or
+g2 lies more than 50 mV from vref. The Vb sweep over 133 settings from 0
+to 1.32 V (make vb-sweep) then ran at every corner with no failed
+operating point (extracted core).
+
+33. Model bandwidth from an open loop through the input pole
+------------------------------------------------------------
+
+The model took its amplifier from the open loop measured from the M1
+input, through the input pole, and closed it with a resistive feedback
+factor. Its -3 dB bandwidth read 82, 37 and 16.4 MHz at gains 1, 2 and 4
+against 68, 22.9 and 9.6 MHz for the transistors at slow_hot, and 127, 55
+and 25 MHz against 71, 28 and 14.7 MHz at fast_cold. Three parts of the
+loop were missing. Cff and the tap capacitance raise the gain-4 feedback
+from 0.25 at DC to 0.50 at 100 MHz. The element returns its current
+through the mid-rail follower, whose output impedance rises from
+41 + j54 Ohm at 1 MHz to 2.2 kOhm at 100 MHz at slow_hot; without it the
+model's gain-4 bandwidth at slow_hot read 13.1 MHz against 10.4 MHz with
+it. The drawn core's loop is also 6 to 9 % slower than the schematic's,
+so a loop fitted with a Tian probe on the schematic blocks read 4 to 18 %
+fast. Nor is the amplifier a two-pole one: its gain-bandwidth product
+rises from 55 MHz at 10 MHz to 79 MHz at 200 MHz at slow_hot while its
+phase lag grows, which a right half-plane zero follows. The model now has
+the input pole ahead of the loop, a feedback network of R1 with Cff, the
+tap capacitance, the element's channel capacitance and the follower's
+impedance, and an amplifier of one pole and a signed zero, fitted from
+the whole path with the extracted core at gain 1 and near gain 3. The row
+model_bandwidth holds the model within 10 % of the transistors at gains 1
+and 4 (scratch runs of the model command at the five corners).
+
+34. Model comparison points read before the input coupling had settled
+----------------------------------------------------------------------
+
+The model's testbench started its inputs at 0.6 V, so at 1.08 and 1.32 V
+the first comparison point began with a 60 mV step that the input
+high-pass (about 9 us at the cold corners) had not settled in the 12 us
+allowed. Two reads of the first point at fast_cold gave 1.2739 and
+1.2525, so the +0.24 dB reported there was +0.10 dB. Every point now
+starts its inputs at mid-rail and its tone at the peak, where the input
+high-pass is already in its steady state, and is read over two windows;
+the model command rejects a point whose two gains differ by more than
+0.1 % or whose later window has a mean above 2 % of the tone.
+
+35. Detector scale and decay typed into the model
+-------------------------------------------------
+
+The model's detector scale and decay were typed in (1.18 and 20 us), so
+the model read the amplitude exactly and the logic bench's reading check
+could not fail on accuracy. Both are now fitted at every corner from the
+detector block with the test bus meter, driven with 200 and 500 mVpp at
+1 MHz for 100 us before the tone stops: the scale from the settled
+reading rep - det at both levels, the decay from the 200 mVpp release
+while the reading falls from 50 to 10 % of its excess over idle. The fit
+gives a scale of 1.177 to 1.188 and a decay of 14 to 29 us over the
+corners. The logic bench reads the model's detector with the datasheet's
+s = 1.18, not with the model's own scale.
