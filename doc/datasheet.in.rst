@@ -7,11 +7,12 @@ Forvel datasheet
 
 Variable-gain amplifier for oscillator amplitude control, IHP SG13G2.
 
-Every figure below comes from the sign-off runs of commit @COMMIT@
-(``make test``, then ``make datasheet``). Figures of the drawn core are
-given as schematic / extracted. All other figures are simulated with the
-extracted core in the analog path and the other blocks as schematics. The
-model's figures are marked as such.
+The figures below come from the sign-off run of commit @COMMIT@
+(``.ci/run``, which runs ``make test``) and from the runs that ``make
+datasheet`` adds on the same commit. Each row of the electrical table
+names its run and what its bench simulated: the drawn core as extracted in
+the analog path of schematic blocks, the schematic alone, the model, or the
+logic. Figures of the drawn core are given as schematic / extracted.
 
 1. Description
 ==============
@@ -121,7 +122,8 @@ specification sets at 1.08 V run at 1.08 V at every corner.
 The table gives each row of the specification and the project's own rows
 at the five corners. Where a row holds at several levels or mismatch
 samples, the range is given. Rows of the drawn core read schematic /
-extracted.
+extracted. "CI" in the run column is the sign-off run, "datasheet" a run
+of ``make datasheet``, each followed by the configuration and the bench.
 
 @ELECTRICAL@
 
@@ -165,7 +167,29 @@ follower keeps ripple above 31 kHz off vref.
 
 .. image:: datasheet/psrr.png
 
-7. Test mode
+7. Application notes
+====================
+
+Output offset. The amplifier's input offset appears at the output
+multiplied by the gain, so the offset at Vb = VDD is several times the
+gain-4 figure where the maximum gain is high (fast_cold, gain near 15).
+The electrical table gives both, nominal and over 20 fixed-seed mismatch
+samples. The detector is AC-coupled, so the offset costs only output
+swing.
+
+Start-up. After the supply rises, the input bias and the supply filter
+charge through their rhigh resistors (8 us and 5 us at -40 C), and the
+gain settles more slowly than the bias-free cores start. The time from the
+start of a linear supply ramp until the test-mode gain stays within 1 % of
+its final value is given below, from ``make startup`` (records
+startup_slow_cold.txt and startup_fast_cold.txt in the project's records
+folder, extracted core).
+
+@STARTUP@
+
+Output swing at gain 1. @SWING@
+
+8. Test mode
 ============
 
 In test mode the tester selects tin (tin_sel), the fixed gain 2 (gain2)
@@ -177,22 +201,35 @@ detector rows of section 5. The serial port's own figures are below.
 
 @LOGIC@
 
-8. Real-number model
+9. Real-number model
 ====================
 
 model/forvel_model.sv is a real-number SystemVerilog model of the analog
-path. Its parameters are fitted at each corner from block runs: the
-element's conductance against Vb from a DC sweep with its balance servo,
-the amplifier's open loop at two loads, R1, the gain-2 resistors, the
-input coupling and the follower's output resistance at 1 MHz. The table gives the model's
-gain at 1 MHz against the transistors' whole analog path (model /
-transistors) at four Vb points, chosen from the element sweep for gains
-near 1.25, 2, 3 and 4 and none of them a fit point.
+path. The input coupling and the input pole lie ahead of the loop. The loop
+is an amplifier of one pole and a signed zero, closed through R1 with Cff,
+the tap capacitance, the element's channel capacitance and the mid-rail
+follower's output impedance, through which the element returns its
+current. The element's conductance follows an EKV triode law against Vb,
+with the balance servo as a copy of the NMOS conductance to the PMOS. Its
+parameters are fitted at each corner from block runs: the element with its
+servo swept in Vb, the amplifier's DC gain at two loads, the passives and
+the follower, the detector, and the whole path with the extracted core at
+gain 1 and near gain 3 for the loop. The table below gives the model's gain
+at 1 MHz against the transistors' whole analog path (model / transistors)
+at four Vb points, chosen from the element sweep for gains near 1.25, 2, 3
+and 4 and none of them a fit point.
 
 @MODEL@
 
-9. Layout
-=========
+The model's -3 dB bandwidth against the transistors' at gains 1 and 4
+(model / transistors, extracted core), gain 4 being no fitted gain, and the
+detector's scale and decay fitted from the detector block, are listed
+below.
+
+@BANDWIDTH@
+
+10. Layout
+==========
 
 The core (amplifier, gain element, attenuator, gain-2 resistors and the
 four transmission gates) is drawn in Magic from the kit's generators. Its
@@ -203,7 +240,7 @@ run. The sign-off verdicts of the three configurations are listed below.
 
 .. image:: forvel_core_layout.png
 
-10. Open items
+11. Open items
 ==============
 
 @OPEN@

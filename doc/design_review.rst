@@ -404,3 +404,104 @@ Degeneration was chosen. The cold low-passive crossings then still
 overshot at the Cm that the gain-4 bandwidth at slow_hot needs; the pole
 at the M1 gate (12 kOhm, 80 fF) cancels the closed-loop zeros of the
 mirror and the tap and closed them (doc/failures.rst, entry 13).
+
+6. Review of the signed-off design
+----------------------------------
+
+The design as signed off (commit a254b7a) was run by three reviews that
+had no part in it, hunting in turn large-signal dynamics, linearity with
+mismatch, start-up and supply, and the claims of the model, the logic, the
+layout and the datasheet. Their findings and what answers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - DR-25
+     - THD at gain 2 under mismatch: 3 of 60 fixed seeds above -30 dBc at
+       slow_cold (-29.55 dBc at worst), while the 20 seeds of the row all
+       passed.
+     - serious
+     - The second harmonic was traced to three offsets (doc/failures.rst,
+       entry 25). The servo's replicas, midpoint and reference are on
+       vref, the replica span is 60 mV and the servo pair four times
+       larger, and the element's PMOS is 15 % narrower, for the least
+       second harmonic at gain 2 (entries 26 to 29). The amplifier's own
+       offset is left as the largest term.
+     - thd_mismatch with 60 seeds at slow_cold in CI: @DR25@
+   * - DR-26
+     - The model's bandwidth was 20 to 97 % above the transistors', since
+       the input pole sat inside its loop and the feedback network was
+       left out.
+     - serious
+     - The input pole ahead of the loop; R1 with Cff, the tap and channel
+       capacitance and the follower's impedance in the loop; the loop
+       fitted from the extracted path at gain 1 and near gain 3 (entry
+       33).
+     - model_bandwidth (10 %) at every corner in CI: @DR26@
+   * - DR-27
+     - The model's first comparison point began with a 60 mV input step
+       at 1.08 and 1.32 V that the input high-pass had not settled.
+     - moderate
+     - Inputs start at mid-rail, tones at their peak, each point read over
+       two windows (entry 34).
+     - model_agreement in CI: @DR27@; the settling check's known-answer
+       tests in tests/test_model.py.
+   * - DR-28
+     - 34 nets that only capacitors reach in the extracted core; at
+       fast_cold and Vb = 0.86 V a false operating point with g1 at
+       0.153 V passed silently.
+     - serious
+     - The buried layer joined to its VDD ring (entry 30); the project's
+       own extraction with each rppd body merged into its bar (entry
+       31); rshunt and a 200 us transient fallback in the simulator
+       options (entry 32); every bench that reads a gain fails when g1 or
+       g2 lies more than 50 mV from vref.
+     - No node that only capacitors reach in the netlist that the sign-off
+       simulates. ``make vb-sweep CORNER=fast_cold``: 133 settings from 0
+       to 1.32 V, none with a failed operating point (record
+       vb_sweep_fast_cold.txt). The guard's known-answer tests in
+       tests/test_deck_measures.py.
+   * - DR-29
+     - At gain 1, slow_cold, a 600 mV downward output step cuts M1 and M2
+       off and settles in 196 ns; 500 mVpp gives -30.2 dBc.
+     - moderate
+     - @DR29FIX@
+     - @DR29RUN@
+   * - DR-30
+     - The datasheet labelled the gain-2 mismatch row schematic while it
+       ran on the extracted core, left the phase margin unlabelled, and
+       named one run for every figure.
+     - minor
+     - Each row of the electrical table carries what its bench simulated,
+       read from the netlists of its runs, and the run that made it.
+     - The datasheet built by make datasheet from the CI run.
+   * - DR-31
+     - The model's detector scale and decay were typed in, so the logic
+       bench's reading check could not fail on accuracy.
+     - minor
+     - Both fitted from the detector block at each corner (entry 35).
+     - Known-answer tests of the fit in tests/test_model.py; @DR31@
+   * - DR-32
+     - The offset at Vb = VDD is larger than the row's comment said (the
+       gain grows 3.8 times from gain 4 at fast_cold, and the output moved
+       by -106 mV).
+     - minor
+     - The offset bench also reads the offset with Vb at the supply, a
+       reported row at every corner over 20 seeds; the comment mended.
+     - offset_max_gain in CI: @DR32@
+   * - DR-33
+     - After a 1 us supply ramp the test-mode gain needs 46 to 48 us to
+       come within 1 %.
+     - minor
+     - The start-up time given in the datasheet; the tail is set by the
+       input bias and the supply filter, which hold the DR-24 and input
+       high-pass figures, so it was not shortened.
+     - ``make startup`` at slow_cold and fast_cold: 47 and 49 us after a
+       1 us ramp, 121 and 124 us after 100 us, 791 and 685 us after 1 ms
+       (records startup_slow_cold.txt and startup_fast_cold.txt).

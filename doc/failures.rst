@@ -434,11 +434,12 @@ gain 2 is -36.3 dBc at slow_cold (second harmonic 0.09 % of the
 fundamental), -39.5 at typical, -38.5 at slow_hot, -36.9 at fast_hot and
 -34.9 dBc at fast_cold, where the systematic amplifier offset of -7.3 mV
 gives the second harmonic (extracted core, `signoff sim` of the thd bench
-with the operating point printed). The 60 seeds at slow_cold read -32.28
-dBc at worst (sample 33, whose amplifier offset is -11.0 mV), -35.44 dBc
-in the mean, sigma 0.94 dB; the amplifier's offset is now the largest
-term. One of those 60 runs lost its operating point on the floating rppd
-bodies of entry 31 and was repeated after entry 32.
+with the operating point printed). The 60 seeds at slow_cold, run with
+the extraction of entry 31 and the simulator options of entry 32, read
+-32.28 dBc at worst (sample 33, whose amplifier offset is -11.0 mV),
+-35.41 dBc in the mean, sigma 0.95 dB. The amplifier's offset is now the
+largest term; the fit of entry 25 on these samples gives it 87 % of the
+second harmonic's variance.
 
 30. VDD ring of the isolated well left open
 -------------------------------------------

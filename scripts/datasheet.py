@@ -294,14 +294,21 @@ def main():
         rows.append([row.get("about", name).replace("|", "/"), bound(row), row.get("unit", ""), source, run] + line)
     electrical = grid(["Parameter", "Limit", "Unit", "Simulated", "Run"] + CORNERS, rows)
 
-    model_rows = []
+    model_rows, bandwidth_rows = [], []
     for corner in CORNERS:
         log = (args.runs / "forvel" / "spec" / "model" / corner / "command.log").read_text()
         found = dict(re.findall(r"^(\w+) = (\S+)$", log, re.M))
         points = [f"{float(found[f'model_gain_{index}']):.3f} / {float(found[f'path_gain_{index}']):.3f}"
                   for index in range(1, 5)]
         model_rows.append([corner] + points + [text(cell(whole, "model_agreement", corner))])
+        widths = [f"{float(found[f'model_bw_gain{gain}_mhz']):.1f} / {float(found[f'path_bw_gain{gain}_mhz']):.1f}"
+                  for gain in (1, 4)]
+        fitted = [f"{float(found['parameter_detector_scale']):.3f}",
+                  f"{float(found['parameter_detector_decay_ns']) / 1e3:.1f}"]
+        bandwidth_rows.append([corner] + widths + [text(cell(whole, "model_bandwidth", corner))] + fitted)
     model_table = grid(["Corner", "Near 1.25", "Near 2", "Near 3", "Near 4", "Worst (dB)"], model_rows)
+    bandwidth_table = grid(["Corner", "Gain 1 (MHz)", "Gain 4 (MHz)", "Worst (%)", "Detector scale",
+                            "Detector decay (us)"], bandwidth_rows)
 
     logic_rows = [[about, text(cell(whole, name, "typical")), limit]
                   for name, about, limit in (("logic_bench", "testbench failures", "0"),
@@ -321,6 +328,19 @@ def main():
     else:
         open_table = ("signoff/pending is empty: every row of the specification and of the project "
                       "was met in this run.")
+
+    # start-up time from the recorded make startup runs
+    startup_rows = []
+    for corner in ("slow_cold", "fast_cold"):
+        record = ROOT / "records" / f"startup_{corner}.txt"
+        if not record.exists():
+            raise DatasheetError(f"missing {record}: run make startup CORNER={corner}")
+        found = dict(re.findall(r"t_ramp=(\S+): .*?startup_us=(\S+)", record.read_text()))
+        ramps = ("1e-06", "0.0001", "0.001")
+        if set(found) != set(ramps):
+            raise DatasheetError(f"{record} does not hold the start-up time of the three ramps")
+        startup_rows.append([corner] + [f"{float(found[ramp]):.0f}" for ramp in ramps])
+    startup_table = grid(["Corner", "1 us ramp (us)", "100 us ramp (us)", "1 ms ramp (us)"], startup_rows)
 
     # plots
     args.plots.mkdir(parents=True, exist_ok=True)
@@ -346,6 +366,8 @@ def main():
         "COMMIT": commit,
         "ELECTRICAL": electrical,
         "MODEL": model_table,
+        "BANDWIDTH": bandwidth_table,
+        "STARTUP": startup_table,
         "LOGIC": logic_table,
         "VERDICTS": grid(["Configuration", "Verdict"], verdicts),
         "AREA": f"{area:.0f}" if area else "--",

@@ -180,37 +180,36 @@ The specification's THD row is at 200 mVpp. The detector reads up to
 against output level, at gains 1, 2 and 4 set by Vb at 1.08 V. It comes
 from `signoff sim signoff/forvel.toml thd --corner slow_cold,slow_hot --at
 vout_pp=0.2,0.3,0.4,0.5 --at gain_target=1,2,4 --samples 0` on the
-circuits of commit 843ce80, extracted core.
+circuits of commit 022a4d6, extracted core.
 
 | Corner, gain | 200 mVpp | 300 mVpp | 400 mVpp | 500 mVpp | Gain, 200 to 500 mVpp |
 |---|---|---|---|---|---|
 | slow_cold, 1 | -56.0 | -48.6 | -40.6 | -30.2 | 1.008 to 1.003 |
-| slow_cold, 2 | -34.4 | -29.5 | -26.7 | -24.7 | 2.11 to 2.44 |
-| slow_cold, 4 | -46.1 | -42.5 | -39.8 | -37.6 | 4.01 to 4.09 |
-| slow_hot, 1 | -53.5 | -48.2 | -42.9 | -37.1 | |
-| slow_hot, 2 | -35.9 | -32.4 | -29.8 | -27.9 | 2.03 to 2.15 |
-| slow_hot, 4 | -43.0 | -39.5 | -37.0 | -35.1 | |
+| slow_cold, 2 | -36.3 | -30.9 | -27.6 | -25.7 | 2.10 to 2.40 |
+| slow_cold, 4 | -57.8 | -51.6 | -47.0 | -43.4 | 4.01 to 4.07 |
+| slow_hot, 1 | -53.5 | -48.2 | -42.9 | -37.1 | 1.016 to 1.027 |
+| slow_hot, 2 | -38.5 | -34.9 | -32.2 | -30.2 | 2.02 to 2.13 |
+| slow_hot, 4 | -47.6 | -44.1 | -41.7 | -39.7 | 4.00 to 4.00 |
 
 THD in dBc. What sets it:
 
-- At gain 2 the gain element is near threshold: the NMOS and the PMOS each
-  carry part of the current with little overdrive, so their conductance
-  rises with the swing across them. The gain grows with level (2.11 to
-  2.44 at slow_cold) and THD rises fastest there. A narrower element would
-  raise its overdrive, but the maximum gain at slow_hot (4.70 against 4)
-  can't give up the width (doc/failures.rst, entry 15).
-- At gain 4 both element devices are well on, and THD stays under -35 dBc
-  to 500 mVpp.
+- At gain 2 the gain element is near threshold, where its conductance
+  rises with the swing across it. The gain grows with level (2.10 to 2.40
+  at slow_cold) and THD rises fastest there. The element's PMOS is sized
+  for the least second harmonic at this point (doc/failures.rst, entry
+  28), which took the nominal THD at 200 mVpp from -34.9 to -36.3 dBc at
+  slow_cold.
+- At gain 4 both element devices are well on, and THD stays under
+  -39 dBc to 500 mVpp.
 - At gain 1 the element is off; at 500 mVpp and slow_cold the degenerated
   transconductors M1 and M2 reach cut-off on the negative peaks
   (-30.2 dBc).
 
-Use: at gain 2 the specification's -30 dBc is kept up to somewhat under
-300 mVpp at slow_cold (-29.5 dBc at 300 mVpp) and under 400 mVpp at
-slow_hot (-29.8 dBc at 400 mVpp). Gains 1 and 4 keep it to 500 mVpp
-(-30.2 dBc at gain 1 and slow_cold, just inside). An amplitude loop that holds
-the output near 500 mVpp with the gain near 2 should expect about
--25 dBc. Gains between the three points were not run.
+Use: at gain 2 the specification's -30 dBc is kept to about 300 mVpp at
+slow_cold (-30.9 dBc) and to 500 mVpp at slow_hot (-30.2 dBc). Gains 1 and
+4 keep it to 500 mVpp (-30.2 dBc at gain 1 and slow_cold, just inside). An
+amplitude loop that holds the output near 500 mVpp with the gain near 2
+should expect about -26 dBc. Gains between the three points were not run.
 
 ## 6. Compensation
 
@@ -250,7 +249,7 @@ in that model) is not seen in any bench: gain1_ac peaks by 0.07 dB
 `make layout` draws `forvel_core` with `layout/forvel_core.tcl` in Magic,
 from the kit's own device generators, and writes build/gds/forvel_core.gds
 (never committed). The plot was made by `layout/plot_layout.py` from that
-GDS. The core is 55.7 x 49.0 um (2729 um2).
+GDS. The core is 55.7 x 47.7 um (2654 um2).
 
 - M1 and M2 common-centroid with dummies, M3 and M4 interdigitated with
   dummies;
@@ -261,8 +260,17 @@ GDS. The core is 55.7 x 49.0 um (2729 um2).
   Cm beside node z; Cff's bottom plate on out;
 - tap1, TG1 and the M2 gate drawn side by side.
 
-`signoff run signoff/forvel_core.toml` checks DRC (0 errors), LVS (match)
-and extracts capacitance, in the CI run of 9c3c135. Two rules that
+`signoff run signoff/forvel_core.toml` checks DRC (0 errors) and LVS
+(match), and simulates the project's own extraction of the core, which
+`make layout` writes to build/pex (never committed): `layout/extract.tcl`
+runs Magic's capacitance extraction on the GDS, and
+`layout/merge_bodies.py` moves the coupling of each rppd body onto the two
+ends of its bar. Magic 8.3 writes every rppd body as a node that only
+capacitors reach, and such nodes made the operating point fail
+(doc/failures.rst, entries 30 to 32). The body's capacitance to the
+substrate is left to the kit's rppd model, which holds it on the bar's bn
+terminal. The netlist holds no node that only capacitors reach, and the
+script fails if one is left. Two rules that
 the kit's deck leaves to the designer are measured by
 `scripts/layout_rules.py` (KLayout) on the drawn GDS, as a command bench
 with its own rows: N+ areas outside a well farther than 20 um from a
@@ -271,18 +279,23 @@ Metal5 and TopMetal2: 0. `tests/test_layout_rules.py` tests the script on
 small layouts that it writes.
 
 Wiring capacitance of the extracted core (sum of the extracted wire
-capacitors on each net, commit 843ce80), against the budget or the
-estimated wire load that the schematic carried before the layout:
+capacitors on each labelled net in build/pex/forvel_core.spice, commit
+022a4d6), against the budget or the estimated wire load that the
+schematic carried before the layout. z, mir and inf carry no label in the
+drawn core and were last read at 11.8, 8.7 and 6.6 fF (signoff's
+extraction of commit 843ce80).
 
 | Net | Extracted, fF | Budget or estimate, fF |
 |---|---|---|
 | g2 (M2 gate) | 5.8 | budget 10 |
-| tap1 | 11.5 | budget 8 (missed; the rows hold) |
-| z | 11.8 | estimate 10 |
-| mir | 8.7 | estimate 5 |
-| inf (M1 gate) | 6.6 | |
-| g1 | 4.7 | estimate 5 |
-| out | 26.4 | estimate 50 |
+| tap1 | 11.4 | budget 8 (missed; the rows hold) |
+| g1 | 4.8 | estimate 5 |
+| out | 26.6 | estimate 50 |
+
+The tap1 wiring comes mainly from the 21 um Metal3 column that runs from
+R1 through TG1 to the element, and from the element's drain strips. The
+budget would need the element placed beside R1, a floorplan change that
+was not made.
 
 The four rows that the specification sets on the extracted core (maximum
 gain, gain-4 bandwidth, gain-1 peaking and overshoot) are the rows of
@@ -293,37 +306,35 @@ part of the fixture, as they do the source and the load.
 ## 8. Model and serial port
 
 `model/forvel_model.sv` is a real-number SystemVerilog model of the analog
-path that reads like its equations: the element's conductance from the
-EKV triode law of the NMOS against Vb, the balance servo as a copy of that
-conductance to the PMOS that levels off as vbp reaches its rail, gain =
-1 + R1 G with the element's return through the mid-rail follower, the
-fixed gain 2 of R1' and R2', and the closed loop of a two-pole amplifier
-(pole frequency and Q against the feedback factor) as a bilinear
-discrete-time filter. The test mode selects tin, switches the gain-2
+path that reads like its equations. The element's conductance follows the
+EKV triode law of the NMOS against Vb, and the balance servo is a copy of
+that conductance to the PMOS that levels off as vbp reaches its rail. The
+input coupling and the input pole lie ahead of the loop. The loop is an
+amplifier of one pole and a signed zero, closed through R1 with Cff, the
+tap capacitance, the element's channel capacitance and the mid-rail
+follower's output impedance, through which the element returns its
+current. Each block is a rational function of s, turned into a
+discrete-time filter by the bilinear transform, and the loop is closed
+within each time step. The test mode selects tin, switches the gain-2
 divider into the feedback, and routes det, rep or vref to atb, with the
-detector read as s (rep - det).
+detector read as s (rep - det) and its hold node decaying at the fitted
+rate.
 
 The command bench `model` (`scripts/model.py`) fits the parameters at each
-corner from block runs through the sign-off netlist (the element with its
-servo swept in Vb, the amplifier's open loop at two loads, R1, the gain-2
-resistors, the input coupling and the follower's output resistance at 1 MHz), runs the model
-in Icarus, and compares its gain at 1 MHz with the whole analog path, with
-the core extracted, at the Vb points that give gains near 1.25, 2, 3 and
-4. None of them is a point of the fitting sweep. Results of the CI run of commit 64fc6d7, as
-model / transistors at each point:
+corner from block runs through the sign-off netlist: the element with its
+servo swept in Vb, the amplifier's DC gain at two loads, the passives and
+the follower's impedance, the detector driven at 200 and 500 mVpp (its
+scale and decay), and the whole path with the extracted core at gain 1 and
+near gain 3 for the loop. It then runs the model in Icarus and compares it
+with the whole analog path, extracted core, in two rows: the gain at 1 MHz
+at the Vb points that give gains near 1.25, 2, 3 and 4 (model_agreement,
+0.5 dB), none of them a point of the fitting sweep, and the -3 dB bandwidth
+at gains 1 and 4 (model_bandwidth, 10 %), gain 4 being no fitted gain.
+Every point starts its inputs at mid-rail and is read over two windows,
+and a point whose windows disagree fails the bench. Results of @MODELRUN@,
+as model / transistors:
 
-| Corner | Gain near 1.25 | Gain near 2 | Gain near 3 | Gain near 4 | Worst, dB |
-|---|---|---|---|---|---|
-| typical | 1.248 / 1.257 | 1.914 / 1.957 | 2.898 / 2.944 | 3.923 / 3.974 | -0.19 |
-| slow_cold | 1.213 / 1.250 | 1.954 / 2.002 | 2.851 / 2.897 | 3.822 / 3.868 | -0.26 |
-| slow_hot | 1.237 / 1.266 | 1.998 / 2.052 | 2.909 / 2.985 | 3.835 / 3.942 | -0.24 |
-| fast_hot | 1.243 / 1.252 | 1.957 / 1.995 | 2.880 / 2.915 | 3.881 / 3.926 | -0.17 |
-| fast_cold | 1.274 / 1.239 | 1.870 / 1.908 | 2.910 / 2.968 | 3.946 / 3.975 | +0.24 |
-
-The model reads 1 to 3 % low at gains 2 to 4 at every corner. Its element
-comes from the schematic block, while the comparison path holds the
-extracted core, which reads about 1 % higher than the schematic at gain 2
-(slow_hot, 2.04 against 2.02 before the supply filter).
+@MODELTABLE@
 
 The serial port (`rtl/forvel_ctl.sv`) needs rst_n low through power-up.
 Its bit counter is cleared while csn is high, and the load on the rising
@@ -371,6 +382,8 @@ The other targets are listed below. Each longer run keeps its printout in
 | `make layout` | draws the core into build/gds |
 | `make bench BENCH=thd CORNER=slow_cold` | one bench at one corner |
 | `make sweep CORNER=slow_hot` | gain and bandwidth against Vb, transistors and model, plotted into build/sweep |
+| `make vb-sweep CORNER=fast_cold` | gain against Vb at 133 settings from 0 to 1.32 V, extracted core, each operating point checked |
+| `make startup CORNER=slow_cold` | start-up time of the test-mode gain after supply ramps of 1 us, 100 us and 1 ms |
 | `make mc` | the gain-2 setting over the 40 fixed-seed mismatch samples at slow_cold |
 | `make serial CORNER=typical` | the whole circuit through the serial port with the gain-2 and detector checks |
 | `make model CORNER=fast_cold` | model against transistors at four Vb points |
