@@ -187,6 +187,58 @@ def gain1_step(folder):
     return {"overshoot_pct": overshoot_pct(time, wave["out"], **GAIN1_STEP)}
 
 
+# times of the gain-1 swing: the three edges and a window late in each
+# level, as in benches/gain1_swing.sp
+GAIN1_SWING = {"edges": (100e-9, 1.1e-6, 3.1e-6),
+               "settle": ((0.6e-6, 1.09e-6), (2.6e-6, 3.09e-6), (4.6e-6, 5.09e-6))}
+
+
+def flat_level(time, value, settle, limit, name):
+    """Mean over a window, in which the value must keep within limit of it."""
+    level = average(time, value, *settle)
+    _, v = clipped(time, value, *settle)
+    if numpy.abs(v - level).max() > limit:
+        raise MeasureError(f"{name} still moves from {settle[0]:g} to {settle[1]:g} s")
+    return level
+
+
+def settling_ns(time, out, node, edge, before, after, band=0.01):
+    """Time from an edge until the output stays within band of the step
+    around its final level, and the step's height. The output and the
+    input node must hold still in both windows to a twentieth of that."""
+    rough = average(time, out, *after) - average(time, out, *before)
+    if abs(rough) < 1e-3:
+        raise MeasureError(f"the output did not step at {edge:g} s")
+    limit = band * abs(rough)
+    start, final = (flat_level(time, out, settle, limit / 20, "the output") for settle in (before, after))
+    for settle in (before, after):
+        flat_level(time, node, settle, limit / 20, "the input node")
+    span = window(time, edge, after[1])
+    t = time[span]
+    deviation = out[span] - final
+    outside = numpy.nonzero(numpy.abs(deviation) > limit)[0]
+    if len(outside) == 0:
+        raise MeasureError(f"the output was already at its final level at the edge at {edge:g} s")
+    last = outside[-1]
+    side = math.copysign(limit, deviation[last])
+    fraction = (deviation[last] - side) / (deviation[last] - deviation[last + 1])
+    crossing = t[last] + fraction * (t[last + 1] - t[last])
+    return 1e9 * (crossing - edge), final - start
+
+
+def gain1_swing(folder, vout_step=0.6, tolerance=0.1):
+    time, wave = read_wrdata(folder / "gain1_swing.dat", ["out", "node"])
+    edges, settle = GAIN1_SWING["edges"], GAIN1_SWING["settle"]
+    down, down_height = settling_ns(time, wave["out"], wave["node"], edges[1], settle[0], settle[1])
+    up, up_height = settling_ns(time, wave["out"], wave["node"], edges[2], settle[1], settle[2])
+    for name, height in (("downward", -down_height), ("upward", up_height)):
+        if abs(height / vout_step - 1) > tolerance:
+            raise MeasureError(f"the {name} step is {height:.4g} V, more than {100 * tolerance:g}% off "
+                               f"the requested {vout_step:g} V")
+    return {"settle_down_ns": down, "settle_up_ns": up, "settle_ns": max(down, up),
+            "step_down_mv": -1e3 * down_height, "step_up_mv": 1e3 * up_height}
+
+
 def peaking_db(frequency, gain, reference=1e6):
     """Largest gain over the gain at the reference frequency, in dB."""
     if not frequency[0] <= reference <= frequency[-1]:
@@ -215,7 +267,7 @@ def stability_sweep(folder):
 
 
 BENCHES = {"top_test": top_test, "thd": thd, "powerup": powerup, "startup": startup, "gain1_step": gain1_step,
-           "stability_sweep": stability_sweep}
+           "gain1_swing": gain1_swing, "stability_sweep": stability_sweep}
 
 
 def main(arguments=None):
@@ -225,9 +277,12 @@ def main(arguments=None):
     parser.add_argument("--scale", type=float, default=1.18, help="detector reading scale of the datasheet")
     parser.add_argument("--vout-pp", type=float, default=float(os.environ.get("SIGNOFF_VOUT_PP", 0.2)),
                         help="requested output level of the thd bench in Vpp, its deck's default unless signoff sets it")
+    parser.add_argument("--vout-step", type=float, default=float(os.environ.get("SIGNOFF_VOUT_STEP", 0.6)),
+                        help="requested output step of the gain1_swing bench in V, its deck's default unless signoff sets it")
     args = parser.parse_args(arguments)
     try:
-        options = {"top_test": {"scale": args.scale}, "thd": {"vout_pp": args.vout_pp}}.get(args.bench, {})
+        options = {"top_test": {"scale": args.scale}, "thd": {"vout_pp": args.vout_pp},
+                   "gain1_swing": {"vout_step": args.vout_step}}.get(args.bench, {})
         figures = BENCHES[args.bench](args.folder, **options)
     except MeasureError as error:
         print(f"measure.py {args.bench}: {error}", file=sys.stderr)

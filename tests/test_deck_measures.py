@@ -8,6 +8,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 import tomllib
 import unittest
@@ -17,6 +18,10 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CIRCUITS = ROOT / "circuits"
 IDEAL = ROOT / "tests" / "cases" / "decks"
+
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import measure  # noqa: E402
 
 with open(ROOT / "signoff" / "forvel_blocks.toml", "rb") as file:
     OPTIONS = tomllib.load(file)["spice"]["options"]
@@ -385,6 +390,58 @@ class LevelAndGain(BisectionTest):
         self.assertFails(run, "output level 0.5 Vpp not reached")
 
 
+# ---------------------------------------------------------------- gain1_swing.sp
+
+def follower_settling_ns(amp, band=0.01):
+    """1 % settling time of the ideal amplifier at unity feedback, from its closed-loop pole pair."""
+    total = 2 * math.pi * (amp["pole1"] + amp["pole2"])
+    natural = 2 * math.pi * math.sqrt(amp["pole1"] * amp["pole2"] * (1 + amp["gain"]))
+    zeta = total / (2 * natural)
+    root = math.sqrt(1 - zeta * zeta)
+    last = 0.0
+    for index in range(200000):
+        after = index * 1e-12
+        decay = math.exp(-zeta * natural * after)
+        error = decay * (math.cos(root * natural * after) + zeta / root * math.sin(root * natural * after))
+        if abs(error) > band:
+            last = after
+    return 1e9 * last
+
+
+class Swing(DeckTest):
+
+    def measured(self, run, step):
+        with tempfile.TemporaryDirectory() as folder:
+            Path(folder, "gain1_swing.dat").write_text(run.files["gain1_swing.dat"])
+            return measure.gain1_swing(Path(folder), step)
+
+    def test_settling_of_a_pole_pair(self):
+        """A 30 kHz input high-pass, held flat by the ramps, and an offset that the check lets through."""
+        for f0, q, offset, step in ((20e6, 0.7, "30m", 0.6), (40e6, 0.55, "-30m", 0.3)):
+            amp = poles(f0, q)
+            run = simulate("gain1_swing.sp", read=["gain1_swing.dat"], input_corner="30k", amp_offset=offset,
+                           vout_step=step, **amplifier_params(amp))
+            self.assertClean(run)
+            tau = run.echoed(rf"input time constant ({NUMBER}) s")
+            self.assertAlmostEqual(tau, 1 / (2 * math.pi * 30e3), delta=1e-3 * tau)
+            figures = self.measured(run, step)
+            expected = follower_settling_ns(amp)
+            self.assertAlmostEqual(figures["settle_down_ns"], expected, delta=0.3)
+            self.assertAlmostEqual(figures["settle_up_ns"], expected, delta=0.3)
+            self.assertAlmostEqual(figures["step_down_mv"], 1000 * step, delta=step * 2)
+
+    def test_pair_off_mid_rail_fails(self):
+        for offset in ("80m", "-80m"):
+            run = simulate("gain1_swing.sp", read=["gain1_swing.dat"], amp_offset=offset)
+            self.assertFails(run, "false operating point")
+            self.assertNotIn("gain1_swing.dat", run.files)
+
+    def test_gain_above_1_fails(self):
+        run = simulate("gain1_swing.sp", read=["gain1_swing.dat"], element_leak="200u")
+        self.assertFails(run, "is not a gain-1 setting")
+        self.assertNotIn("gain1_swing.dat", run.files)
+
+
 # ---------------------------------------------------------------- vref_step.sp
 
 def follower_loads(frequency):
@@ -533,7 +590,8 @@ class Detector(DeckTest):
 GUARDED = {"gain_max.sp": "gain", "gain1_ac.sp": "peaking_db", "gain1_step.sp": None,
            "bw_gain4.sp": "bw_mhz", "gain2_mc.sp": "error_pct", "thd.sp": None, "offset.sp": "offset_mv",
            "gain_sweep.sp": None, "stability_sweep.sp": None, "noise.sp": "out_noise_gain1_uv",
-           "psrr.sp": "psrr_gain1_100k_db", "powerup.sp": None, "gain1_loop.sp": "phase_margin_deg"}
+           "psrr.sp": "psrr_gain1_100k_db", "powerup.sp": None, "gain1_loop.sp": "phase_margin_deg",
+           "gain1_swing.sp": None}
 
 
 class OperatingPoint(DeckTest):

@@ -177,6 +177,114 @@ class Step(unittest.TestCase):
             self.measured(time, numpy.full_like(time, 0.6))
 
 
+def second_order(after, tau, zeta=1.0):
+    """Unit step response with a pole pair of natural period 2 pi tau, or one pole where zeta is None."""
+    if zeta is None:
+        return 1 - numpy.exp(-after / tau)
+    root = math.sqrt(1 - zeta * zeta)
+    decay = numpy.exp(-zeta * after / tau)
+    return 1 - decay * (numpy.cos(root * after / tau) + zeta / root * numpy.sin(root * after / tau))
+
+
+def settling_of(response, band=0.01):
+    """First entry into the band and settling time of a unit step response, in ns, from a 1 ps grid."""
+    after = numpy.arange(0, 1e-6, 1e-12)
+    outside = numpy.abs(response(after) - 1) > band
+    return 1e9 * after[numpy.argmin(outside)], 1e9 * after[numpy.nonzero(outside)[0][-1]]
+
+
+class Swing(unittest.TestCase):
+    """The gain-1 swing: half a step up at 100 ns, 600 mV down at 1.1 us and up at 3.1 us."""
+
+    EDGES = (100e-9, 1.1e-6, 3.1e-6)
+
+    def waveform(self, down, up, gain=1.0, droop=None, step=0.6):
+        time = uneven_time(5.1e-6, 0.2e-9)
+        node = numpy.full_like(time, 0.541)
+        out = numpy.full_like(time, 0.5396)
+        for edge, height, response in zip(self.EDGES, (step / 2, -step, step), (up, down, up)):
+            after = numpy.clip(time - edge, 0, None)
+            node += (time >= edge) * height
+            out += gain * height * (time >= edge) * response(after)
+        if droop:
+            node -= (node - 0.541) * (1 - numpy.exp(-time / droop))
+        return time, out, node
+
+    def measured(self, *waves):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "gain1_swing.dat", *waves)
+            return measure.gain1_swing(Path(folder))
+
+    def test_one_pole_in_both_orders(self):
+        slow = lambda after: second_order(after, 40e-9, None)
+        fast = lambda after: second_order(after, 8e-9, None)
+        for down, up, expected in ((slow, fast, (184.2, 36.8)), (fast, slow, (36.8, 184.2))):
+            figures = self.measured(*self.waveform(down, up))
+            self.assertAlmostEqual(figures["settle_down_ns"], expected[0], delta=0.5)
+            self.assertAlmostEqual(figures["settle_up_ns"], expected[1], delta=0.5)
+            self.assertAlmostEqual(figures["settle_ns"], max(expected), delta=0.5)
+            self.assertAlmostEqual(figures["step_down_mv"], 600, delta=0.1)
+            self.assertAlmostEqual(figures["step_up_mv"], 600, delta=0.1)
+
+    def test_ringing_counts_its_last_exit(self):
+        """At zeta 0.3 the response leaves the 1 % band on several peaks; the last one counts."""
+        ringing = lambda after: second_order(after, 5e-9, 0.3)
+        entry, expected = settling_of(ringing)
+        self.assertGreater(expected, entry + 20)
+        figures = self.measured(*self.waveform(ringing, ringing))
+        self.assertAlmostEqual(figures["settle_down_ns"], expected, delta=0.3)
+        self.assertAlmostEqual(figures["settle_up_ns"], expected, delta=0.3)
+
+    def test_gain_scales_the_band(self):
+        """A gain of 1.05 moves the step to 630 mV and its band with it, so the settling time holds."""
+        slow = lambda after: second_order(after, 40e-9, None)
+        figures = self.measured(*self.waveform(slow, slow, gain=1.05))
+        self.assertAlmostEqual(figures["settle_down_ns"], 184.2, delta=0.5)
+        self.assertAlmostEqual(figures["step_down_mv"], 630, delta=0.1)
+
+    def test_tail_still_moving_fails(self):
+        slow = lambda after: second_order(after, 300e-9, None)
+        fast = lambda after: second_order(after, 8e-9, None)
+        with self.assertRaisesRegex(measure.MeasureError, "the output still moves"):
+            self.measured(*self.waveform(slow, fast))
+
+    def test_drooping_input_fails(self):
+        fast = lambda after: second_order(after, 8e-9, None)
+        with self.assertRaisesRegex(measure.MeasureError, "the input node still moves"):
+            self.measured(*self.waveform(fast, fast, droop=6e-6))
+
+    def test_inverted_or_small_step_fails(self):
+        fast = lambda after: second_order(after, 8e-9, None)
+        for gain, step in ((-1.0, 0.6), (1.0, 0.3)):
+            with self.assertRaisesRegex(measure.MeasureError, "step is"):
+                self.measured(*self.waveform(fast, fast, gain=gain, step=step))
+
+    def test_requested_step_from_signoff(self):
+        fast = lambda after: second_order(after, 8e-9, None)
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "gain1_swing.dat", *self.waveform(fast, fast, step=0.3))
+            with mock.patch.dict(os.environ, {"SIGNOFF_VOUT_STEP": "0.3"}):
+                self.assertEqual(measure.main(["gain1_swing", "--folder", folder]), 0)
+            with mock.patch.dict(os.environ):
+                os.environ.pop("SIGNOFF_VOUT_STEP", None)
+                self.assertEqual(measure.main(["gain1_swing", "--folder", folder]), 1)
+
+    def test_missing_or_short_file_fails(self):
+        fast = lambda after: second_order(after, 8e-9, None)
+        time, out, node = self.waveform(fast, fast)
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertEqual(measure.main(["gain1_swing", "--folder", folder]), 1)
+            write(folder, "gain1_swing.dat", time, out)
+            self.assertEqual(measure.main(["gain1_swing", "--folder", folder]), 1)
+            write(folder, "gain1_swing.dat", time[time < 3e-6], out[time < 3e-6], node[time < 3e-6])
+            self.assertEqual(measure.main(["gain1_swing", "--folder", folder]), 1)
+            path = Path(folder, "gain1_swing.dat")
+            write(folder, "gain1_swing.dat", time, out, node)
+            self.assertEqual(measure.main(["gain1_swing", "--folder", folder]), 0)
+            path.write_text(path.read_text().replace("e-07", "e-0?", 1))
+            self.assertEqual(measure.main(["gain1_swing", "--folder", folder]), 1)
+
+
 class Files(unittest.TestCase):
 
     def test_top_test_figures(self):
