@@ -187,7 +187,16 @@ folder, extracted core).
 
 @STARTUP@
 
-Output swing at gain 1. @SWING@
+Output swing at gain 1. At gain 1 the output swings the gates of M1 and
+M2 with it, and at slow_cold an excursion of more than about 250 mV below
+mid-rail nearly cuts the bias-free pair off. The output at gain 1 is
+therefore rated at 500 mVpp at slow_cold: a 500 mV output step settles to
+1 % in 96 ns and a 500 mVpp tone gives -30.2 dBc there, while a 600 mV
+step takes 589 ns (22 ns or less at the other four corners). The figures
+come from the gain1_swing bench (``signoff sim signoff/forvel.toml
+gain1_swing --at vout_step=0.3,0.4,0.5``) and the thd bench at gain 1,
+extracted core, on commit a4cc151; the row on the 600 mV step stays open
+in section 11.
 
 8. Test mode
 ============

@@ -552,3 +552,70 @@ while the reading falls from 50 to 10 % of its excess over idle. The fit
 gives a scale of 1.177 to 1.188 and a decay of 14 to 29 us over the
 corners. The logic bench reads the model's detector with the datasheet's
 s = 1.18, not with the model's own scale.
+
+36. Gain-1 swing settling read against a level that still moved
+----------------------------------------------------------------
+
+The first cut of the gain1_swing bench stepped the source by plain steps
+and took the settled level from a fit over the last 300 ns of each 1 us
+level. Behind the input high-pass (9.2 us at slow_cold) the levels droop
+by about 35 mV/us, and at slow_cold the downward step's slow tail ran
+against the droop, so the bench read 466 to 472 ns on the extracted core
+of a254b7a. The source now ramps at level/tau, with tau taken from the
+input node's phase at 20 kHz, so the input node holds within 0.1 mV; the
+levels last 2 us, and the output and the input node must hold to a
+twentieth of the 1 % band late in each level. The same run reads 588 ns.
+The review's 196 ns came from a different reading of the same tail.
+
+37. Gain-1 swing: the pair cut off at slow_cold
+-----------------------------------------------
+
+At gain 1 the element is off, so both gates of the pair follow the output,
+and the sources sit on 1.6 kOhm to vss. At slow_cold the pair needs
+0.488 V of gate-source voltage for its 30 uA at rest, and at vref - 0.3 V
+(about 0.24 V) it carries a few to tens of nA, so the loop's crossover
+falls by more than two decades and a 600 mV downward step settles in
+588 ns against the row's 100 ns (22 ns or less at the other corners,
+extracted core). A higher common-mode level at the pair would need a DC
+current through R1 or the input bias, or a higher vref, which costs the
+element its overdrive. In this kit long channels have the lower
+threshold (0.336 V at 1 uA for L = 0.5 um, 0.240 V at 2 um), so the
+attempts below add a long leg with a large resistor of its own beside M1
+and M2, which conducts at the bottom of the swing and adds little at rest.
+All attempts ran on the schematic (`signoff sim ... --schematic` on the
+bench set at the five corners, gain2_mc and offset under mismatch, and the
+crossings configuration), with the unchanged schematic as baseline
+(settling 381 ns at slow_cold there).
+
+38. Legs at 1 um with 20 kOhm
+-----------------------------
+
+Legs of 8.62 and 8.8 um at L = 1 um, each with 20 kOhm to vss, settled the
+step at slow_cold in 45 ns. At slow_hot each leg added about 20 uA at the
+top of the swing, where M2 is already near triode, and the gain-1 output
+ran 104 mV above its input at +0.29 V (46 mV without the legs): the
+600 mV step came out at 689 mV, which the bench refuses, and THD at gain 1
+and 500 mVpp at slow_hot went from -35.5 to -28.0 dBc. Peaking at fast_hot
+rose from 0.24 to 0.54 dB, and the crossing ss_cold_low_passives read
+0.76 dB and 12.6 % (0.32 dB and 6.9 % before).
+
+39. Legs at 2 um with 60 kOhm
+-----------------------------
+
+Legs at L = 2 um with 60 kOhm met every row, settling in 42 ns at
+slow_cold, but at ss_cold_low_passives the gain-1 step overshot by 13.4 %
+and the stability sweep by 14.5 % with 0.88 dB of peaking, because the M2
+leg's gate (about 40 fF) lowers the tap pole and the input pole no longer
+cancels the closed-loop zero. A wider mirror (24 um) with a 120 fF input
+pole removed the top-of-swing error and settled in 25 ns, but the start-up
+row read -5.10 % at fast_cold and the maximum gain at slow_hot fell to
+4.53. The last attempt keeps the mirror, with legs of 10.29 and 10.5 um
+and the input pole at 100 fF: settling 25 to 46 ns at the five corners,
+gain-1 THD at 500 mVpp -34.6 dBc at slow_cold and -31.5 dBc at slow_hot,
+start-up -3.89 % at fast_cold, but crossing overshoot up to 10.9 % and
+12.3 % in the sweep (6.6 and 6.9 % before) and the least phase margin
+63.6 deg (70.5 deg). These are schematic figures. The legs, two 231 um
+rppd resistors and the larger input-pole capacitor are not drawn into the
+core, so the row stays open and the gain-1 output swing at slow_cold is
+rated at 500 mVpp (a 500 mV step settles in 95 ns and a 500 mVpp tone
+gives -30.2 dBc, extracted core).
