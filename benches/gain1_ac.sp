@@ -25,7 +25,8 @@ vvb    vbs  0  0
 op
 let g1_error = v(xdut.xcore.g1) - v(xdut.vref)
 let g2_error = v(xdut.xcore.g2) - v(xdut.vref)
-if abs(g1_error) > 0.05 | abs(g2_error) > 0.05
+let op_good = abs(g1_error) <= 0.05 & abs(g2_error) <= 0.05
+if op_good = 0
   echo "false operating point at vb 0 V: g1 - vref $&g1_error V, g2 - vref $&g2_error V"
   quit 1
 end

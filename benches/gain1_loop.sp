@@ -93,7 +93,8 @@ iprobe 0     g2  dc 0 ac 0
 op
 let g1_error = v(g1) - v(vref)
 let g2_error = v(g2) - v(vref)
-if abs(g1_error) > 0.05 | abs(g2_error) > 0.05
+let op_good = abs(g1_error) <= 0.05 & abs(g2_error) <= 0.05
+if op_good = 0
   echo "false operating point at vb 0 V: g1 - vref $&g1_error V, g2 - vref $&g2_error V"
   quit 1
 end

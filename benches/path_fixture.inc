@@ -43,6 +43,16 @@ rmeter atb      0   1g
 cmeter atb      0   10p
 
 *----------------------------------------------------------------
+* Initial guesses
+*----------------------------------------------------------------
+* The DC iteration of the extracted path can wander into states far from
+* mid-rail, where the device models return no number, so the core's
+* inputs, the tap, vref and the output start at mid-rail. The benches
+* still check g1 and g2 against vref after each operating point.
+.nodeset v(xdut.vref)={vdd/2} v(xdut.xcore.g1)={vdd/2} v(xdut.xcore.g2)={vdd/2}
++ v(xdut.xcore.tap1)={vdd/2} v(out)={vdd/2}
+
+*----------------------------------------------------------------
 * DUT
 *----------------------------------------------------------------
 xdut   vdd vss in tin vb out atb tin_sel tin_selb gain2 gain2b atb_det atb_rep atb_vref forvel_analog

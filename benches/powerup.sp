@@ -40,7 +40,8 @@ let g2_diff = v(xdut.xcore.g2) - v(xdut.vref)
 let read_from = t_stop - 5u
 meas tran g1_error avg g1_diff from=$&read_from to=$&t_stop
 meas tran g2_error avg g2_diff from=$&read_from to=$&t_stop
-if abs(g1_error) > 0.05 | abs(g2_error) > 0.05
+let op_good = abs(g1_error) <= 0.05 & abs(g2_error) <= 0.05
+if op_good = 0
   echo "false operating point after start-up: g1 - vref $&g1_error V, g2 - vref $&g2_error V"
   quit 1
 end

@@ -41,7 +41,8 @@ let g1_diff = v(xdut.xana.xcore.g1) - v(xdut.xana.vref)
 let g2_diff = v(xdut.xana.xcore.g2) - v(xdut.xana.vref)
 meas tran g1_error avg g1_diff from=0.1u to=0.9u
 meas tran g2_error avg g2_diff from=0.1u to=0.9u
-if abs(g1_error) > 0.05 | abs(g2_error) > 0.05
+let op_good = abs(g1_error) <= 0.05 & abs(g2_error) <= 0.05
+if op_good = 0
   echo "false operating point: g1 - vref $&g1_error V, g2 - vref $&g2_error V"
   quit 1
 end

@@ -433,7 +433,7 @@ layout and the datasheet. Their findings and what answers them:
        larger, and the element's PMOS is 15 % narrower, for the least
        second harmonic at gain 2 (entries 26 to 29). The amplifier's own
        offset is left as the largest term.
-     - thd_mismatch with 60 seeds at slow_cold in CI: @DR25@
+     - thd_mismatch with 60 seeds at slow_cold in CI: worst -32.28 dBc, mean -35.41 dBc, sigma 0.95 dB (extracted, commit e399a96); nominal -36.3 dBc at slow_cold.
    * - DR-26
      - The model's bandwidth was 20 to 97 % above the transistors', since
        the input pole sat inside its loop and the feedback network was
@@ -443,14 +443,14 @@ layout and the datasheet. Their findings and what answers them:
        capacitance and the follower's impedance in the loop; the loop
        fitted from the extracted path at gain 1 and near gain 3 (entry
        33).
-     - model_bandwidth (10 %) at every corner in CI: @DR26@
+     - model_bandwidth (10 %) at every corner in CI: -2.38 to -0.60 % (model against the extracted core, commit e399a96).
    * - DR-27
      - The model's first comparison point began with a 60 mV input step
        at 1.08 and 1.32 V that the input high-pass had not settled.
      - moderate
      - Inputs start at mid-rail, tones at their peak, each point read over
        two windows (entry 34).
-     - model_agreement in CI: @DR27@; the settling check's known-answer
+     - model_agreement in CI: -0.30 dB at worst (slow_hot); the settling check's known-answer
        tests in tests/test_model.py.
    * - DR-28
      - 34 nets that only capacitors reach in the extracted core; at
@@ -471,8 +471,16 @@ layout and the datasheet. Their findings and what answers them:
      - At gain 1, slow_cold, a 600 mV downward output step cuts M1 and M2
        off and settles in 196 ns; 500 mVpp gives -30.2 dBc.
      - moderate
-     - @DR29FIX@
-     - @DR29RUN@
+     - Analysis and three recorded attempts with minimum-current legs
+       beside M1 and M2 (doc/failures.rst, entries 36 to 39). The last
+       meets the settling row on the schematic but halves the crossings'
+       overshoot margin and is not drawn into the core, so the row stays
+       open and the datasheet rates the gain-1 swing at slow_cold at
+       500 mVpp.
+     - gain1_swing_settling (100 ns, every corner), open in
+       signoff/pending: 589 ns at slow_cold, 22 ns or less elsewhere
+       (extracted); a 500 mV step settles in 96 ns and 500 mVpp gives
+       -30.2 dBc at slow_cold.
    * - DR-30
      - The datasheet labelled the gain-2 mismatch row schematic while it
        ran on the extracted core, left the phase margin unlabelled, and
@@ -486,7 +494,7 @@ layout and the datasheet. Their findings and what answers them:
        bench's reading check could not fail on accuracy.
      - minor
      - Both fitted from the detector block at each corner (entry 35).
-     - Known-answer tests of the fit in tests/test_model.py; @DR31@
+     - Known-answer tests of the fit in tests/test_model.py; fitted scale 1.177 to 1.188 and decay 14 to 29 us over the corners in the CI run of e399a96.
    * - DR-32
      - The offset at Vb = VDD is larger than the row's comment said (the
        gain grows 3.8 times from gain 4 at fast_cold, and the output moved
@@ -494,7 +502,7 @@ layout and the datasheet. Their findings and what answers them:
      - minor
      - The offset bench also reads the offset with Vb at the supply, a
        reported row at every corner over 20 seeds; the comment mended.
-     - offset_max_gain in CI: @DR32@
+     - offset_max_gain in CI: worst -244 mV at fast_cold (mean -104 mV, sigma 67 mV over 20 seeds), against -62 mV at gain 4 there (extracted, commit e399a96).
    * - DR-33
      - After a 1 us supply ramp the test-mode gain needs 46 to 48 us to
        come within 1 %.

@@ -41,7 +41,8 @@ rload_heavy out_heavy vref 4.5k
 op
 let offset_light = v(inn_light) - v(vref)
 let offset_heavy = v(inn_heavy) - v(vref)
-if abs(offset_light) > 50m or abs(offset_heavy) > 50m
+let op_good = abs(offset_light) <= 50m & abs(offset_heavy) <= 50m
+if op_good = 0
   echo "amp: inn_light sits $&offset_light V and inn_heavy $&offset_heavy V from vref, more than 50 mV"
   quit 1
 end

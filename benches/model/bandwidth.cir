@@ -77,11 +77,13 @@ let g1_1 = v(xgain_1.xdut.xcore.g1) - v(xgain_1.xdut.vref)
 let g2_1 = v(xgain_1.xdut.xcore.g2) - v(xgain_1.xdut.vref)
 let g1_4 = v(xgain_4.xdut.xcore.g1) - v(xgain_4.xdut.vref)
 let g2_4 = v(xgain_4.xdut.xcore.g2) - v(xgain_4.xdut.vref)
-if abs(g1_1) > 50m or abs(g2_1) > 50m
+let op_good = abs(g1_1) <= 50m & abs(g2_1) <= 50m
+if op_good = 0
   echo "bandwidth: at Vb 0, xdut.xcore.g1 sits $&g1_1 V and xdut.xcore.g2 $&g2_1 V from xdut.vref, more than 50 mV"
   quit 1
 end
-if abs(g1_4) > 50m or abs(g2_4) > 50m
+let op_good = abs(g1_4) <= 50m & abs(g2_4) <= 50m
+if op_good = 0
   echo "bandwidth: at Vb $&const.vb_gain4 V, xdut.xcore.g1 sits $&g1_4 V and xdut.xcore.g2 $&g2_4 V from xdut.vref, more than 50 mV"
   quit 1
 end

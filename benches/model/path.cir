@@ -57,11 +57,13 @@ let g2_1 = v(xpoint_1.xdut.xcore.g2) - v(xpoint_1.xdut.vref)
 let g2_2 = v(xpoint_2.xdut.xcore.g2) - v(xpoint_2.xdut.vref)
 let g2_3 = v(xpoint_3.xdut.xcore.g2) - v(xpoint_3.xdut.vref)
 let g2_4 = v(xpoint_4.xdut.xcore.g2) - v(xpoint_4.xdut.vref)
-if abs(g1_1) > 50m or abs(g1_2) > 50m or abs(g1_3) > 50m or abs(g1_4) > 50m
+let op_good = abs(g1_1) <= 50m & abs(g1_2) <= 50m & abs(g1_3) <= 50m & abs(g1_4) <= 50m
+if op_good = 0
   echo "path: xdut.xcore.g1 from xdut.vref at points 1 to 4: $&g1_1 $&g1_2 $&g1_3 $&g1_4 V, more than 50 mV"
   quit 1
 end
-if abs(g2_1) > 50m or abs(g2_2) > 50m or abs(g2_3) > 50m or abs(g2_4) > 50m
+let op_good = abs(g2_1) <= 50m & abs(g2_2) <= 50m & abs(g2_3) <= 50m & abs(g2_4) <= 50m
+if op_good = 0
   echo "path: xdut.xcore.g2 from xdut.vref at points 1 to 4: $&g2_1 $&g2_2 $&g2_3 $&g2_4 V, more than 50 mV"
   quit 1
 end

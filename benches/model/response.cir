@@ -49,7 +49,8 @@ let g1_1 = v(xgain_1.xdut.xcore.g1) - v(xgain_1.xdut.vref)
 let g2_1 = v(xgain_1.xdut.xcore.g2) - v(xgain_1.xdut.vref)
 let g1_2 = v(xgain_2.xdut.xcore.g1) - v(xgain_2.xdut.vref)
 let g2_2 = v(xgain_2.xdut.xcore.g2) - v(xgain_2.xdut.vref)
-if abs(g1_1) > 50m or abs(g2_1) > 50m or abs(g1_2) > 50m or abs(g2_2) > 50m
+let op_good = abs(g1_1) <= 50m & abs(g2_1) <= 50m & abs(g1_2) <= 50m & abs(g2_2) <= 50m
+if op_good = 0
   echo "response: xdut.xcore.g1 sits $&g1_1 and $&g1_2 V, xdut.xcore.g2 $&g2_1 and $&g2_2 V from xdut.vref at the two gains, more than 50 mV"
   quit 1
 end

@@ -29,26 +29,28 @@ this README keeps the results and how they were obtained.
 ## 1. Key parameters
 
 Worst figure over the five sign-off corners. *Extracted* is the drawn core
-extracted in the analog path, from the CI run of commit 9c3c135 (`.ci/run`,
-2026-12-25); *schematic* is `signoff sim signoff/forvel_core.toml BENCH
---schematic` on the same commit (no wire loads), run by `make datasheet`.
-The model's agreement is the only model figure.
+extracted in the analog path, from the CI run of commit e399a96 (`.ci/run` on a clean clone, 2026-12-25);
+*schematic* is `signoff sim signoff/forvel_core.toml BENCH --schematic`
+on the same commit (no wire loads), run by `make datasheet`. The model's
+figures are marked as such.
 
 | Parameter | Schematic | Extracted | Worst at |
 |---|---|---|---|
 | Supply | 1.08 to 1.32 V | | |
 | Temperature | -40 to 125 C | | |
-| Gain at Vb = VDD, 1 MHz | 4.64 or more | 4.70 or more | slow_hot |
-| -3 dB bandwidth at gain 4 | 9.78 MHz or more | 9.62 MHz or more | slow_hot |
-| Gain-1 peaking | 0.24 dB at most | 0.28 dB at most | fast_hot |
-| Gain-1 step overshoot (0.1 ns edge) | 5.1 % at most | 5.6 % at most | fast_hot |
-| Worst peaking and overshoot over the whole Vb range | | 0.28 dB, 5.40 % | fast_hot |
-| THD at 200 mVpp, gain 2, 1 MHz, 1.08 V | | -34.9 dBc or better | slow_cold |
-| THD under mismatch, 20 samples | | -30.5 dBc or better | slow_cold |
-| Supply current at typical | | 0.656 mA | typical |
+| Gain at Vb = VDD, 1 MHz | 4.68 or more | 4.74 or more | slow_hot |
+| -3 dB bandwidth at gain 4 | 9.70 MHz or more | 9.54 MHz or more | slow_hot |
+| Gain-1 peaking | 0.22 dB at most | 0.25 dB at most | fast_hot |
+| Gain-1 step overshoot (0.1 ns edge) | 4.8 % at most | 5.3 % at most | fast_hot |
+| Worst peaking and overshoot over the whole Vb range | | 0.25 dB, 5.11 % | fast_hot |
+| THD at 200 mVpp, gain 2, 1 MHz, 1.08 V | | -35.7 dBc or better | fast_cold |
+| THD under mismatch, 60 samples | | -32.3 dBc or better | slow_cold |
+| Settling of a 600 mV output step at gain 1 (row open) | | 589 ns (22 ns or less at the other corners) | slow_cold |
+| Supply current at typical | | 0.650 mA | typical |
 | Test-mode gain-2 error | | -0.82 % at worst | fast_cold |
-| Model against transistors, four Vb points | | within 0.26 dB (model) | slow_cold |
-| Core area | | 55.7 x 49.0 um (2729 um2) | |
+| Model against transistors, four Vb points | | within 0.31 dB (model) | slow_hot |
+| Model bandwidth at gains 1 and 4 | | within 2.4 % (model) | fast_cold |
+| Core area | | 55.7 x 47.7 um (2654 um2) | |
 
 ## 2. Block diagram
 
@@ -99,79 +101,89 @@ current density.
 
 Every row of the specification and the project's own rows are listed at
 the five sign-off corners in the datasheet (`doc/datasheet.rst`, section
-5). The main rows are given below from the CI run of commit 9c3c135, with
+5). The main rows are given below from the CI run of commit e399a96, with
 the drawn core extracted in the analog path and the other blocks as
 schematics (typical: tt, 1.20 V, 27 C; slow_cold: ss, 1.08 V, -40 C;
 slow_hot: ss, 1.08 V, 125 C, low resistors; fast_hot: ff, 1.32 V, 125 C;
 fast_cold: ff, 1.32 V, -40 C, high passives). `signoff run
 signoff/forvel.toml` names these rows "met on the schematic", since most
-of the path is schematic there; the core in those runs is the extracted
-netlist (its cells.spice holds the capacitors that Magic extracted).
+of the path is schematic there; the core in those runs is the project's
+extraction of the drawn core (section 7).
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| Test-mode gain-2 error, % (function_corners) | -5 to 5 | -0.25 | -0.24 | -0.03 | -0.63 | -0.82 |
-| Gain at Vb = VDD (gain_max) | 4.0 or more | 8.59 | 7.54 | 4.70 | 7.39 | 15.07 |
-| -3 dB bandwidth at gain 4, MHz (bw_gain4) | 8 or more | 14.68 | 10.93 | 9.62 | 16.89 | 14.69 |
-| Gain-1 peaking, dB (peaking_gain1) | 1.2 at most | 0.17 | 0.07 | 0.15 | 0.28 | 0.10 |
-| Gain-1 step overshoot, % (overshoot_gain1) | 16 at most | 4.30 | 3.24 | 4.94 | 5.59 | 3.23 |
-| Gain-1 loop phase margin, deg, schematic (phase_margin_gain1) | reported | 80.4 | 73.9 | 70.5 | 77.8 | 97.2 |
-| THD at 200 mVpp, gain 2, dBc (thd_gain2) | -30 at most | -37.4 | -34.9 | -36.4 | -36.2 | -35.2 |
-| Detector reading error, %, 0.2 to 0.5 Vpp (detector) | -10 to 10 | -1.63 to 0.20 | -1.87 to 2.23 | -2.74 to 1.33 | -3.52 to 1.00 | -1.83 to 2.05 |
-| Supply current, mA (supply_current at typical, the others reported) | 0.9 at most | 0.656 | 0.250 | 0.379 | 1.14 | 1.27 |
-| Mid-rail step overshoot, % (vref_stability) | 16 at most | 3.46 | 4.05 | 1.25 | 5.04 | 0.02 |
-| Power-up gain-2 error, % (startup) | -5 to 5 | -0.37 | -1.84 | 0.75 | -0.13 | -3.29 |
-| Model against transistors, dB, model (model_agreement) | -0.5 to 0.5 | -0.19 | -0.26 | -0.24 | -0.17 | +0.24 |
-| Supply rejection at gain 4, 100 kHz, dB (psrr_gain4) | reported | 6.9 | 10.4 | 3.9 | 3.2 | 11.3 |
-| Input-referred noise at Vb = VDD, 0.1 to 10 MHz, uV rms (noise_max_gain) | reported | 175 | 156 | 226 | 220 | 148 |
+| Test-mode gain-2 error, % (function_corners) | -5 to 5 | -0.24 | -0.23 | -0.02 | -0.63 | -0.82 |
+| Gain at Vb = VDD (gain_max) | 4.0 or more | 8.58 | 7.23 | 4.74 | 7.62 | 15.03 |
+| -3 dB bandwidth at gain 4, MHz (bw_gain4) | 8 or more | 14.53 | 10.85 | 9.54 | 16.70 | 14.58 |
+| Gain-1 peaking, dB (peaking_gain1) | 1.2 at most | 0.15 | 0.06 | 0.12 | 0.25 | 0.08 |
+| Gain-1 step overshoot, % (overshoot_gain1) | 16 at most | 4.06 | 3.05 | 4.68 | 5.30 | 3.04 |
+| Gain-1 loop phase margin, deg, schematic (phase_margin_gain1) | reported | 80.5 | 74.0 | 70.6 | 77.9 | 97.3 |
+| THD at 200 mVpp, gain 2, dBc (thd_gain2) | -30 at most | -39.2 | -36.3 | -38.5 | -36.7 | -35.7 |
+| Detector reading error, %, 0.2 to 0.5 Vpp (detector) | -10 to 10 | -1.62 to 0.20 | -1.86 to 2.23 | -2.73 to 1.36 | -3.49 to 1.04 | -1.82 to 2.06 |
+| Settling of a 600 mV step at gain 1, ns (gain1_swing_settling, open) | 100 at most | 22.1 | 589 | 21.2 | 16.9 | 21.5 |
+| Supply current, mA (supply_current at typical, the others reported) | 0.9 at most | 0.650 | 0.248 | 0.373 | 1.12 | 1.26 |
+| Mid-rail step overshoot, % (vref_stability) | 16 at most | 1.82 | 2.46 | 0.54 | 3.45 | 0.01 |
+| Balance servo step overshoot, % (balance_stability) | 16 at most | 1.41 | 1.35 | 0.00 | 0.89 | 1.15 |
+| Power-up gain-2 error, % (startup) | -5 to 5 | -0.36 | -1.82 | 0.75 | -0.12 | -3.28 |
+| Model against transistors, dB, model (model_agreement) | -0.5 to 0.5 | -0.22 | -0.25 | -0.30 | -0.19 | -0.24 |
+| Model bandwidth against transistors, %, model (model_bandwidth) | -10 to 10 | -1.29 | -1.17 | -0.60 | -1.08 | -2.38 |
+| Output offset with Vb at the supply, mV, 20 samples (offset_max_gain) | reported | -99 to 46 | -61 to 46 | -43 to 33 | -117 to 35 | -244 to 41 |
+| Supply rejection at gain 4, 100 kHz, dB (psrr_gain4) | reported | 5.9 | 9.7 | 3.6 | 1.9 | 9.0 |
+| Input-referred noise at Vb = VDD, 0.1 to 10 MHz, uV rms (noise_max_gain) | reported | 176 | 156 | 228 | 221 | 148 |
 
-The balance servo's step overshoot reads 0.0 % at every corner since the
-string's decoupling moved behind the supply filter (0.7 % to 3.1 % before).
 The serial port's rows are met: logic_bench 0 failures, logic_reset 0
-unknown outputs, slack 0.135 ns, 0 routing violations.
+unknown outputs, slack 0.135 ns, 0 routing violations. The gain-1 swing
+row is open (section 5 and signoff/pending), and `signoff run
+signoff/forvel.toml` ends SIGNOFF OPEN on it alone. The supply rejection
+at gain 4 and 100 kHz is 0.3 to 2.3 dB lower than in the CI run of
+9c3c135. The balance servo now takes its reference from vref and the
+element's PMOS is narrower; which of the two costs the rejection was not
+traced.
 
 ### Mismatch
 
 The mismatch rows run on the extracted core with fixed seeds, in the CI run
-of commit 9c3c135. Sample counts were chosen so that CI stays short:
+of commit e399a96. Sample counts were chosen so that CI stays short:
 
 | Row | Samples, corners | Result | Why the count is enough |
 |---|---|---|---|
-| Gain-2 setting (specification) | 40, slow_cold | worst -2.06 % (mean -0.25 %, sigma 0.69 %) | the specification's count; the limit sits 6.9 sigma from the mean |
-| Detector reading at 200 and 500 mVpp | 10 a level, typical only | worst -2.18 % (mean -0.65 %, sigma 1.04 % over both levels) | the 10 % limit sits 9 sigma from the mean. The other four corners were not run under mismatch; their nominal readings lie between -3.52 and +2.23 % |
-| THD at 200 mVpp, gain 2 | 20, slow_cold | worst -30.49 dBc (mean -34.1, sigma 1.34 dBc) | the worst corner only; the limit sits 3.0 sigma from the mean, about one part in 700 if the spread is Gaussian |
-| Output offset at gain 4 | 20 a corner, five corners | worst -61.4 mV (fast_cold). Mean / sigma, mV: typical -11.6 / 15.6, slow_cold -4.4 / 14.8, slow_hot -2.3 / 15.1, fast_hot -18.1 / 17.3, fast_cold -26.9 / 17.0 | 20 samples give each corner's sigma to about 16 %. At fast_cold the 100 mV limit sits 4.3 sigma from the mean |
+| Gain-2 setting (specification) | 40, slow_cold | worst -2.05 % (mean -0.24 %, sigma 0.70 %) | the specification's count; the limit sits 6.8 sigma from the mean |
+| Detector reading at 200 and 500 mVpp | 10 a level, typical only | worst -2.18 % (mean -0.65 %, sigma 1.06 % over both levels) | the 10 % limit sits 8.8 sigma from the mean. The other four corners were not run under mismatch; their nominal readings lie between -3.49 and +2.23 % |
+| THD at 200 mVpp, gain 2 | 60, slow_cold | worst -32.28 dBc (mean -35.41, sigma 0.95 dB) | the worst corner only. The 60 seeds hold the three that failed before the repair (36, 46, 57), the limit sits 5.7 sigma from the mean, and 60 samples give the sigma to about 9 %, so a slip of the sigma by a third would still leave the limit 4 sigma away |
+| Output offset at gain 4 | 20 a corner, five corners | worst -61.7 mV (fast_cold). Mean / sigma, mV: typical -11.6 / 16.0, slow_cold -4.4 / 15.2, slow_hot -2.2 / 15.5, fast_hot -18.1 / 17.7, fast_cold -26.9 / 17.4 | 20 samples give each corner's sigma to about 16 %. At fast_cold the 100 mV limit sits 4.2 sigma from the mean |
+| Output offset with Vb at the supply (reported) | 20 a corner, five corners | worst -244 mV (fast_cold, mean -104, sigma 67 mV); -117 mV at fast_hot, -99 mV at typical | reported with no limit; the offset grows with the gain, which is near 15 at fast_cold |
 
-THD under mismatch was unmet (-28.6 dBc) until the supply filter isolated
-the follower's input from vmid (doc/failures.rst, entries 15 and 22).
+The THD row ran 20 seeds until the review of the signed-off design found
+three of seeds 21 to 60 above -30 dBc (worst -29.55 dBc). Its repair, the
+balance servo referred to vref and the element's PMOS sized for the least
+second harmonic, is in doc/failures.rst, entries 25 to 29. The remaining
+spread comes mostly from the amplifier's own offset, which sits across the
+element.
 
 ### Crossings
 
 Each block's shortest benches were run at the crossings that the ranges
 allow, and every crossing where stability once failed is a corner of
-`signoff/forvel_crossings.toml`, which CI runs. The figures below come from
-`signoff sim signoff/forvel_crossings.toml gain1_ac gain1_step
-stability_sweep` over its nine corners, on the circuits of commit 843ce80
-with the extracted core (5 min on 8 cores). Limits: 1.2 dB and 16 %.
+`signoff/forvel_crossings.toml`, which CI runs over gain1_ac, gain1_step
+and stability_sweep. The figures below come from the CI run of commit
+e399a96, extracted core. Limits: 1.2 dB and 16 %.
 
-| Crossing | Process, VDD, T, passives | Gain-1 peaking, dB | Gain-1 bandwidth, MHz | Gain-1 overshoot, % | Sweep worst, dB / % |
-|---|---|---|---|---|---|
-| ss_cold_low_passives | ss, 1.08 V, -40 C, low | 0.38 | 96.7 | 7.3 | 0.38 / 7.7 |
-| sf_cold_low_passives | sf, 1.08 V, -40 C, low | 0.33 | 103.2 | 6.1 | 0.33 / 6.0 |
-| fs_cold_low_passives | fs, 1.08 V, -40 C, low | 0.35 | 110.9 | 6.1 | 0.35 / 5.9 |
-| tt_cold | tt, 1.20 V, -40 C, typical | 0.16 | 85.4 | 4.1 | 0.16 / 4.1 |
-| tt_cold_high_supply | tt, 1.32 V, -40 C, typical | 0.16 | 86.9 | 4.0 | 0.16 / 4.0 |
-| ff_cold_typical_passives | ff, 1.32 V, -40 C, typical | 0.16 | 87.9 | 3.9 | 0.16 / 3.9 |
-| ff_cold_low_passives | ff, 1.32 V, -40 C, low | 0.26 | 112.5 | 5.0 | 0.26 / 4.9 |
-| ff_hot_low_supply | ff, 1.08 V, 125 C, low | 0.34 | 98.7 | 6.5 | 0.34 / 6.3 |
-| ff_hot_high_passives | ff, 1.32 V, 125 C, high | 0.09 | 64.3 | 3.3 | 0.09 / 3.3 |
+| Crossing | Process, VDD, T, passives | Gain-1 peaking, dB | Gain-1 overshoot, % | Sweep worst, dB / % |
+|---|---|---|---|---|
+| ss_cold_low_passives | ss, 1.08 V, -40 C, low | 0.34 | 7.0 | 0.34 / 7.3 |
+| sf_cold_low_passives | sf, 1.08 V, -40 C, low | 0.29 | 5.8 | 0.29 / 5.7 |
+| fs_cold_low_passives | fs, 1.08 V, -40 C, low | 0.31 | 5.8 | 0.31 / 5.6 |
+| tt_cold | tt, 1.20 V, -40 C, typical | 0.14 | 3.9 | 0.14 / 3.9 |
+| tt_cold_high_supply | tt, 1.32 V, -40 C, typical | 0.14 | 3.8 | 0.14 / 3.7 |
+| ff_cold_typical_passives | ff, 1.32 V, -40 C, typical | 0.14 | 3.7 | 0.14 / 3.7 |
+| ff_cold_low_passives | ff, 1.32 V, -40 C, low | 0.23 | 4.7 | 0.23 / 4.6 |
+| ff_hot_low_supply | ff, 1.08 V, 125 C, low | 0.31 | 6.2 | 0.31 / 5.9 |
+| ff_hot_high_passives | ff, 1.32 V, 125 C, high | 0.07 | 3.1 | 0.08 / 3.1 |
 
 The first cut failed at three of these (9.4 dB of peaking at ff, 1.32 V,
 -40 C; 18 to 25 % overshoot at ss, sf and fs with low passives at -40 C);
 doc/failures.rst, entries 9, 10, 12 and 13, and doc/design_review.rst,
-DR-15 to DR-18, tell how they were closed. Every sweep's worst setting is
-gain 1. The CI run of commit 9c3c135, with the supply filter, gives the
-same peaking and overshoot at every crossing to within 0.01 dB and 0.1 %.
+DR-15 to DR-18, tell how they were closed.
 
 ## 5. Distortion against output level
 
@@ -331,10 +343,22 @@ at the Vb points that give gains near 1.25, 2, 3 and 4 (model_agreement,
 0.5 dB), none of them a point of the fitting sweep, and the -3 dB bandwidth
 at gains 1 and 4 (model_bandwidth, 10 %), gain 4 being no fitted gain.
 Every point starts its inputs at mid-rail and is read over two windows,
-and a point whose windows disagree fails the bench. Results of @MODELRUN@,
+and a point whose windows disagree fails the bench. Results of the CI run of commit e399a96,
 as model / transistors:
 
-@MODELTABLE@
+| Corner | Gain near 1.25 | Gain near 2 | Gain near 3 | Gain near 4 | Worst, dB | Bandwidth at gain 1, MHz | Bandwidth at gain 4, MHz | Worst, % |
+|---|---|---|---|---|---|---|---|---|
+| typical | 1.247 / 1.258 | 1.912 / 1.961 | 2.898 / 2.955 | 3.916 / 3.982 | -0.22 | 81.8 / 82.8 | 14.4 / 14.5 | -1.29 |
+| slow_cold | 1.235 / 1.250 | 1.949 / 2.005 | 3.046 / 3.109 | 4.035 / 4.098 | -0.25 | 59.5 / 60.2 | 10.8 / 10.8 | -1.17 |
+| slow_hot | 1.239 / 1.267 | 1.927 / 1.986 | 2.908 / 2.997 | 3.769 / 3.904 | -0.30 | 67.6 / 68.0 | 9.6 / 9.5 | -0.60 |
+| fast_hot | 1.242 / 1.252 | 1.953 / 1.996 | 2.935 / 2.978 | 3.882 / 3.943 | -0.19 | 100.8 / 101.9 | 16.7 / 16.7 | -1.08 |
+| fast_cold | 1.247 / 1.239 | 1.863 / 1.915 | 2.900 / 2.978 | 3.934 / 3.984 | -0.24 | 70.2 / 70.7 | 14.2 / 14.6 | -2.38 |
+
+The model reads 1 to 3.5 % low at gains 2 to 4 at every corner. Its element
+comes from the schematic block, while the comparison path holds the
+extracted core. The detector's scale, fitted from the detector block,
+lies between 1.177 and 1.188 over the corners, against the datasheet's
+s = 1.18, and its decay between 14 and 29 us.
 
 The serial port (`rtl/forvel_ctl.sv`) needs rst_n low through power-up.
 Its bit counter is cleared while csn is high, and the load on the rising
@@ -354,10 +378,13 @@ Liberty corners and a 5 % derate (`flow/`): 73 cells, core 58.6 x 56.7 um,
 worst slack 0.135 ns (hold, fast corner), no routing or antenna violation
 in the CI run of commit 64fc6d7.
 
-Four faults are planted by the sign-off: the follower's Miller capacitor
-on vss (vref_stability), R1 typed 48.2 um long in the schematic
-(model_agreement), the core without its isolated p-well (LVS), and the
-register loading on the eighth sclk edge (logic_bench).
+Five faults are planted by the sign-off: the follower's Miller capacitor
+on vss (vref_stability), the input coupling capacitor typed 1.1 pF
+(model_agreement), R1 typed 48.2 um long in the schematic while the core
+keeps 38.2 um (LVS), the core without its isolated p-well (LVS), and the
+register loading on the eighth sclk edge (logic_bench). The R1 slip was
+caught by model_agreement until the sign-off simulated the project's own
+extraction, which must match the schematic, so LVS now catches it first.
 
 ## 9. Use
 
@@ -412,20 +439,19 @@ and 14.7 MHz at gain 4.
 
 ### CI
 
-`.ci/run` on a clean clone of commit 64fc6d7 with an empty HOME, on
-8 cores, 2026-12-25: green, 18 min 3 s (111 min of CPU). It ran the 143
-unit tests (2 min 23 s), then the three configurations:
+`.ci/run` on a clean clone of commit e399a96 with an empty HOME, on
+8 cores, 2026-12-25: green, 15 min 44 s (95 min of CPU). It ran the 213
+unit tests (2 min 37 s), then the three configurations:
 
 | Configuration | Result | Time of the spec stage |
 |---|---|---|
-| signoff/forvel.toml | SIGNOFF PASS: 25 of 25 items met, 3 of 3 planted faults caught | 588 s |
-| signoff/forvel_core.toml | SIGNOFF PASS: DRC 0, LVS match, extraction, 7 of 7 rows, planted fault caught, area 2729.1 um2 | 36 s |
-| signoff/forvel_crossings.toml | SIGNOFF PASS: 4 of 4 rows at nine corners | 279 s |
+| signoff/forvel.toml | SIGNOFF OPEN: 26 of 27 items met, gain1_swing_settling open in signoff/pending; 3 of 3 planted faults caught | 533 s |
+| signoff/forvel_core.toml | SIGNOFF PASS: DRC 0, LVS match, the project's extraction, 7 of 7 rows, 2 of 2 planted faults caught, area 2653.9 um2 | 25 s |
+| signoff/forvel_crossings.toml | SIGNOFF PASS: 4 of 4 rows at nine corners | 178 s |
 
-The whole-circuit bench top_test (three levels at each corner) and the
-stability sweep are the longest runs; no planted fault reruns either. The
-model bench takes about 16 s a corner, the logic bench 23 s and the
-OpenROAD flow 72 s.
+The THD row's 60 mismatch samples, the whole-circuit bench top_test (three
+levels at each corner) and the stability sweep are the longest runs; no
+planted fault reruns them. The model bench takes about 25 to 35 s a corner.
 
 ## 10. Documents
 
