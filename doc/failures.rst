@@ -619,3 +619,19 @@ rppd resistors and the larger input-pole capacitor are not drawn into the
 core, so the row stays open and the gain-1 output swing at slow_cold is
 rated at 500 mVpp (a 500 mV step settles in 95 ns and a 500 mVpp tone
 gives -30.2 dBc, extracted core).
+
+40. Operating point that turned to NaN passed the guard
+-------------------------------------------------------
+
+The datasheet's gain sweep at typical (commit e399a96) lost its operating
+point at Vb = 0.526 V: every convergence aid failed with the node
+voltages at NaN, and the transient fallback stopped on a time step too
+small. The guard read g1 - vref as NaN, and `abs(x) > 0.05` is false for
+NaN, so the deck went on to the AC run, which failed as well; the bench
+failed, but only on the later error. Every guard now computes
+`abs(g1 - vref) <= 0.05 & abs(g2 - vref) <= 0.05` and stops unless it
+is 1, which a NaN never is (checked in a short ngspice run). The path
+fixture now gives the core's inputs, the tap, vref and the output a
+mid-rail initial guess (.nodeset), and the same point then converges at
+once (scratch run, extracted core). The figures of gain_max, bw_gain4,
+gain1_ac and offset at typical and fast_cold did not change.
