@@ -181,9 +181,9 @@ Start-up. After the supply rises, the input bias and the supply filter
 charge through their rhigh resistors (8 us and 5 us at -40 C), and the
 gain settles more slowly than the bias-free cores start. The time from the
 start of a linear supply ramp until the test-mode gain stays within 1 % of
-its final value is given below, from ``make startup`` (records
-startup_slow_cold.txt and startup_fast_cold.txt in the project's records
-folder, extracted core).
+its final value is given below, from ``make startup`` on the circuits of
+commit 022a4d6 (records startup_slow_cold.txt and startup_fast_cold.txt in
+the project's records folder, extracted core).
 
 @STARTUP@
 

@@ -433,7 +433,7 @@ layout and the datasheet. Their findings and what answers them:
        larger, and the element's PMOS is 15 % narrower, for the least
        second harmonic at gain 2 (entries 26 to 29). The amplifier's own
        offset is left as the largest term.
-     - thd_mismatch with 60 seeds at slow_cold in CI: worst -32.28 dBc, mean -35.41 dBc, sigma 0.95 dB (extracted, commit e399a96); nominal -36.3 dBc at slow_cold.
+     - thd_mismatch with 60 seeds at slow_cold in CI: worst -32.28 dBc, mean -35.41 dBc, sigma 0.95 dB (extracted, commit 4baa634); nominal -36.3 dBc at slow_cold.
    * - DR-26
      - The model's bandwidth was 20 to 97 % above the transistors', since
        the input pole sat inside its loop and the feedback network was
@@ -443,7 +443,7 @@ layout and the datasheet. Their findings and what answers them:
        capacitance and the follower's impedance in the loop; the loop
        fitted from the extracted path at gain 1 and near gain 3 (entry
        33).
-     - model_bandwidth (10 %) at every corner in CI: -2.38 to -0.60 % (model against the extracted core, commit e399a96).
+     - model_bandwidth (10 %) at every corner in CI: -2.38 to -0.60 % (model against the extracted core, commit 4baa634).
    * - DR-27
      - The model's first comparison point began with a 60 mV input step
        at 1.08 and 1.32 V that the input high-pass had not settled.
@@ -494,7 +494,7 @@ layout and the datasheet. Their findings and what answers them:
        bench's reading check could not fail on accuracy.
      - minor
      - Both fitted from the detector block at each corner (entry 35).
-     - Known-answer tests of the fit in tests/test_model.py; fitted scale 1.177 to 1.188 and decay 14 to 29 us over the corners in the CI run of e399a96.
+     - Known-answer tests of the fit in tests/test_model.py; fitted scale 1.177 to 1.188 and decay 14 to 29 us over the corners in the CI run of 4baa634.
    * - DR-32
      - The offset at Vb = VDD is larger than the row's comment said (the
        gain grows 3.8 times from gain 4 at fast_cold, and the output moved
@@ -502,7 +502,7 @@ layout and the datasheet. Their findings and what answers them:
      - minor
      - The offset bench also reads the offset with Vb at the supply, a
        reported row at every corner over 20 seeds; the comment mended.
-     - offset_max_gain in CI: worst -244 mV at fast_cold (mean -104 mV, sigma 67 mV over 20 seeds), against -62 mV at gain 4 there (extracted, commit e399a96).
+     - offset_max_gain in CI: worst -244 mV at fast_cold (mean -104 mV, sigma 67 mV over 20 seeds), against -62 mV at gain 4 there (extracted, commit 4baa634).
    * - DR-33
      - After a 1 us supply ramp the test-mode gain needs 46 to 48 us to
        come within 1 %.

@@ -29,7 +29,7 @@ this README keeps the results and how they were obtained.
 ## 1. Key parameters
 
 Worst figure over the five sign-off corners. *Extracted* is the drawn core
-extracted in the analog path, from the CI run of commit e399a96 (`.ci/run` on a clean clone, 2026-12-25);
+extracted in the analog path, from the CI run of commit 4baa634 (`.ci/run` on a clean clone, 2026-12-25);
 *schematic* is `signoff sim signoff/forvel_core.toml BENCH --schematic`
 on the same commit (no wire loads), run by `make datasheet`. The model's
 figures are marked as such.
@@ -101,7 +101,7 @@ current density.
 
 Every row of the specification and the project's own rows are listed at
 the five sign-off corners in the datasheet (`doc/datasheet.rst`, section
-5). The main rows are given below from the CI run of commit e399a96, with
+5). The main rows are given below from the CI run of commit 4baa634, with
 the drawn core extracted in the analog path and the other blocks as
 schematics (typical: tt, 1.20 V, 27 C; slow_cold: ss, 1.08 V, -40 C;
 slow_hot: ss, 1.08 V, 125 C, low resistors; fast_hot: ff, 1.32 V, 125 C;
@@ -143,7 +143,7 @@ traced.
 ### Mismatch
 
 The mismatch rows run on the extracted core with fixed seeds, in the CI run
-of commit e399a96. Sample counts were chosen so that CI stays short:
+of commit 4baa634. Sample counts were chosen so that CI stays short:
 
 | Row | Samples, corners | Result | Why the count is enough |
 |---|---|---|---|
@@ -166,7 +166,7 @@ Each block's shortest benches were run at the crossings that the ranges
 allow, and every crossing where stability once failed is a corner of
 `signoff/forvel_crossings.toml`, which CI runs over gain1_ac, gain1_step
 and stability_sweep. The figures below come from the CI run of commit
-e399a96, extracted core. Limits: 1.2 dB and 16 %.
+4baa634, extracted core. Limits: 1.2 dB and 16 %.
 
 | Crossing | Process, VDD, T, passives | Gain-1 peaking, dB | Gain-1 overshoot, % | Sweep worst, dB / % |
 |---|---|---|---|---|
@@ -343,7 +343,7 @@ at the Vb points that give gains near 1.25, 2, 3 and 4 (model_agreement,
 0.5 dB), none of them a point of the fitting sweep, and the -3 dB bandwidth
 at gains 1 and 4 (model_bandwidth, 10 %), gain 4 being no fitted gain.
 Every point starts its inputs at mid-rail and is read over two windows,
-and a point whose windows disagree fails the bench. Results of the CI run of commit e399a96,
+and a point whose windows disagree fails the bench. Results of the CI run of commit 4baa634,
 as model / transistors:
 
 | Corner | Gain near 1.25 | Gain near 2 | Gain near 3 | Gain near 4 | Worst, dB | Bandwidth at gain 1, MHz | Bandwidth at gain 4, MHz | Worst, % |
@@ -439,15 +439,15 @@ and 14.7 MHz at gain 4.
 
 ### CI
 
-`.ci/run` on a clean clone of commit e399a96 with an empty HOME, on
-8 cores, 2026-12-25: green, 15 min 44 s (95 min of CPU). It ran the 213
+`.ci/run` on a clean clone of commit 4baa634 with an empty HOME, on
+8 cores, 2026-12-25: green, 15 min 38 s (91 min of CPU). It ran the 213
 unit tests (2 min 37 s), then the three configurations:
 
 | Configuration | Result | Time of the spec stage |
 |---|---|---|
-| signoff/forvel.toml | SIGNOFF OPEN: 26 of 27 items met, gain1_swing_settling open in signoff/pending; 3 of 3 planted faults caught | 533 s |
-| signoff/forvel_core.toml | SIGNOFF PASS: DRC 0, LVS match, the project's extraction, 7 of 7 rows, 2 of 2 planted faults caught, area 2653.9 um2 | 25 s |
-| signoff/forvel_crossings.toml | SIGNOFF PASS: 4 of 4 rows at nine corners | 178 s |
+| signoff/forvel.toml | SIGNOFF OPEN: 26 of 27 items met, gain1_swing_settling open in signoff/pending; 3 of 3 planted faults caught | 510 s |
+| signoff/forvel_core.toml | SIGNOFF PASS: DRC 0, LVS match, the project's extraction, 7 of 7 rows, 2 of 2 planted faults caught, area 2653.9 um2 | 24 s |
+| signoff/forvel_crossings.toml | SIGNOFF PASS: 4 of 4 rows at nine corners | 196 s |
 
 The THD row's 60 mismatch samples, the whole-circuit bench top_test (three
 levels at each corner) and the stability sweep are the longest runs; no
