@@ -13,6 +13,7 @@ Forvel powerup: gain-2 setting after a supply ramp with a tone applied
 *----------------------------------------------------------------
 * The gain is read over the last 5 us, t_hold after the ramp ends.
 .param tsv=1 g2v=1 v0=0 t_ramp=10u t_hold=35u tone=0.05
+* signoff sets t_hold only in a deck that names it in braces on its own.
 .csparam t_settle = {t_hold}
 .csparam t_stop = {t_ramp + t_hold}
 

@@ -281,16 +281,16 @@ def main():
         bench = row["figure"].split(".")[0]
         if name in CORE:
             line = [f"{text(cell(schematic, name, corner))} / {text(cell(core, name, corner))}" for corner in CORNERS]
+        else:
+            line = [text(cell(whole, name, corner)) for corner in CORNERS]
+        if all(item in ("--", "-- / --") for item in line):
+            continue
+        if name in CORE:
             source = f"schematic / {simulated(args.runs, 'forvel_core', bench, table)}"
             run = f"datasheet forvel_core {bench} --schematic / CI forvel_core {bench}"
         else:
-            line = [text(cell(whole, name, corner)) for corner in CORNERS]
-            if all(item == "--" for item in line):
-                continue
             source = simulated(args.runs, "forvel", bench, table)
             run = f"CI forvel {bench}"
-        if all(item in ("--", "-- / --") for item in line):
-            continue
         rows.append([row.get("about", name).replace("|", "/"), bound(row), row.get("unit", ""), source, run] + line)
     electrical = grid(["Parameter", "Limit", "Unit", "Simulated", "Run"] + CORNERS, rows)
 

@@ -139,12 +139,20 @@ def period_gain(time, wave, start, stop):
     return harmonic(time, wave["out"], 1e6, start, stop) / harmonic(time, wave["tin"], 1e6, start, stop)
 
 
-def powerup(folder):
-    """Gain-2 setting over the last 5 us of the run."""
+def powerup_record(folder):
+    """The start-up waveforms and the end of their last whole microsecond."""
     time, wave = read_wrdata(folder / "powerup.dat", ["out", "tin"])
-    stop = math.floor(time[-1] * 1e6 + 1e-6) * 1e-6
+    return time, wave, math.floor(time[-1] * 1e6 + 1e-6) * 1e-6
+
+
+def final_gain(time, wave, stop):
+    """Gain-2 setting over the last 5 us of the run."""
     gain = period_gain(time, wave, stop - 5e-6, stop)
     return {"gain": gain, "gain_error_pct": 100 * (gain / 2 - 1)}
+
+
+def powerup(folder):
+    return final_gain(*powerup_record(folder))
 
 
 # The start-up time is the end of the last 1 us period whose gain lies more
@@ -155,9 +163,8 @@ STARTUP = {"band": 0.01, "held": 10e-6, "drift": 0.002}
 
 
 def startup(folder):
-    figures = powerup(folder)
-    time, wave = read_wrdata(folder / "powerup.dat", ["out", "tin"])
-    stop = math.floor(time[-1] * 1e6 + 1e-6) * 1e-6
+    time, wave, stop = powerup_record(folder)
+    figures = final_gain(time, wave, stop)
     before = period_gain(time, wave, stop - 10e-6, stop - 5e-6)
     if not abs(figures["gain"] / before - 1) <= STARTUP["drift"]:
         raise MeasureError(f"the gain still drifts at the end of the run ({before:.5g} then {figures['gain']:.5g})")
