@@ -634,4 +634,7 @@ is 1, which a NaN never is (checked in a short ngspice run). The path
 fixture now gives the core's inputs, the tap, vref and the output a
 mid-rail initial guess (.nodeset), and the same point then converges at
 once (scratch run, extracted core). The figures of gain_max, bw_gain4,
-gain1_ac and offset at typical and fast_cold did not change.
+gain1_ac and offset at typical and fast_cold did not change. The start-up
+row, which starts from zero with uic, moved by up to 0.03 points with the
+initial guesses in place (-3.28 to -3.31 % at fast_cold, CI runs of
+e399a96 and 4baa634).

@@ -124,7 +124,7 @@ extraction of the drawn core (section 7).
 | Supply current, mA (supply_current at typical, the others reported) | 0.9 at most | 0.650 | 0.248 | 0.373 | 1.12 | 1.26 |
 | Mid-rail step overshoot, % (vref_stability) | 16 at most | 1.82 | 2.46 | 0.54 | 3.45 | 0.01 |
 | Balance servo step overshoot, % (balance_stability) | 16 at most | 1.41 | 1.35 | 0.00 | 0.89 | 1.15 |
-| Power-up gain-2 error, % (startup) | -5 to 5 | -0.36 | -1.82 | 0.75 | -0.12 | -3.28 |
+| Power-up gain-2 error, % (startup) | -5 to 5 | -0.36 | -1.86 | 0.75 | -0.12 | -3.31 |
 | Model against transistors, dB, model (model_agreement) | -0.5 to 0.5 | -0.22 | -0.25 | -0.30 | -0.19 | -0.24 |
 | Model bandwidth against transistors, %, model (model_bandwidth) | -10 to 10 | -1.29 | -1.17 | -0.60 | -1.08 | -2.38 |
 | Output offset with Vb at the supply, mV, 20 samples (offset_max_gain) | reported | -99 to 46 | -61 to 46 | -43 to 33 | -117 to 35 | -244 to 41 |
