@@ -127,6 +127,9 @@ of ``make datasheet``, each followed by the configuration and the bench.
 
 @ELECTRICAL@
 
+THD under mismatch was run at slow_cold only; at fast_cold, 1.08 V, single
+samples exceed -30 dBc.
+
 6. Typical performance curves
 =============================
 
@@ -203,10 +206,13 @@ in section 11.
 
 In test mode the tester selects tin (tin_sel), the fixed gain 2 (gain2)
 and the test bus source (atb_sel). The detector reading is s (rep - det)
-with s = 1.18, rep read first and det after the detector is selected. It
-estimates the peak amplitude of the output. The whole circuit, with the
-serial port as SystemVerilog in ngspice, is held to the function and
-detector rows of section 5. The serial port's own figures are below.
+with s = 1.18, rep read first and det after the detector is selected. The
+figures of section 5 read rep from 76 us and det from 99 us after the
+frame that selects each, with a 10 pF meter; det read much sooner reads
+low and can miss the 10 % limit. It estimates the peak amplitude of the
+output. The whole circuit, with the serial port as SystemVerilog in
+ngspice, is held to the function and detector rows of section 5. The
+serial port's own figures are below.
 
 @LOGIC@
 

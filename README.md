@@ -44,7 +44,7 @@ figures are marked as such.
 | Gain-1 step overshoot (0.1 ns edge) | 4.8 % at most | 5.3 % at most | fast_hot |
 | Worst peaking and overshoot over the whole Vb range | | 0.25 dB, 5.11 % | fast_hot |
 | THD at 200 mVpp, gain 2, 1 MHz, 1.08 V | | -35.7 dBc or better | fast_cold |
-| THD under mismatch, 60 samples | | -32.3 dBc or better | slow_cold |
+| THD under mismatch, 60 samples at slow_cold | | -32.3 dBc or better | slow_cold only; at fast_cold, 1.08 V, single mismatch samples exceed -30 dBc |
 | Settling of a 600 mV output step at gain 1 (row open) | | 589 ns (22 ns or less at the other corners) | slow_cold |
 | Supply current at typical | | 0.650 mA | typical |
 | Test-mode gain-2 error | | -0.82 % at worst | fast_cold |
@@ -93,7 +93,10 @@ only when exactly eight bits were clocked and the key matched.
 | 3:2 | atb_sel | 00 open, 01 detector | 10 replica, 11 vref |
 
 The detector reading is s (rep - det), with rep read first and det after
-the detector is selected. It estimates the peak amplitude of the output.
+the detector is selected. The figures of section 4 read rep from 76 us and
+det from 99 us after the frame that selects each, with a 10 pF meter; det
+read much sooner reads low and can miss the 10 % limit. It estimates the
+peak amplitude of the output.
 The scale is s = 1.18, with the replica at k = 8/3 times the detector's
 current density.
 
@@ -149,7 +152,7 @@ of commit 4baa634. Sample counts were chosen so that CI stays short:
 |---|---|---|---|
 | Gain-2 setting (specification) | 40, slow_cold | worst -2.05 % (mean -0.24 %, sigma 0.70 %) | the specification's count; the limit sits 6.8 sigma from the mean |
 | Detector reading at 200 and 500 mVpp | 10 a level, typical only | worst -2.18 % (mean -0.65 %, sigma 1.06 % over both levels) | the 10 % limit sits 8.8 sigma from the mean. The other four corners were not run under mismatch; their nominal readings lie between -3.49 and +2.23 % |
-| THD at 200 mVpp, gain 2 | 60, slow_cold | worst -32.28 dBc (mean -35.41, sigma 0.95 dB) | the worst corner only. The 60 seeds hold the three that failed before the repair (36, 46, 57), the limit sits 5.7 sigma from the mean, and 60 samples give the sigma to about 9 %, so a slip of the sigma by a third would still leave the limit 4 sigma away |
+| THD at 200 mVpp, gain 2 | 60, slow_cold | worst -32.28 dBc (mean -35.41, sigma 0.95 dB) | slow_cold only. fast_cold, 1.08 V, has the wider spread, and single samples there exceed -30 dBc. The 60 seeds hold the three that failed before the repair (36, 46, 57), the limit sits 5.7 sigma from the mean, and 60 samples give the sigma to about 9 %, so a slip of the sigma by a third would still leave the limit 4 sigma away |
 | Output offset at gain 4 | 20 a corner, five corners | worst -61.7 mV (fast_cold). Mean / sigma, mV: typical -11.6 / 16.0, slow_cold -4.4 / 15.2, slow_hot -2.2 / 15.5, fast_hot -18.1 / 17.7, fast_cold -26.9 / 17.4 | 20 samples give each corner's sigma to about 16 %. At fast_cold the 100 mV limit sits 4.2 sigma from the mean |
 | Output offset with Vb at the supply (reported) | 20 a corner, five corners | worst -244 mV (fast_cold, mean -104, sigma 67 mV); -117 mV at fast_hot, -99 mV at typical | reported with no limit; the offset grows with the gain, which is near 15 at fast_cold |
 
