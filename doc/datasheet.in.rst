@@ -209,8 +209,8 @@ and the test bus source (atb_sel). The detector reading is s (rep - det)
 with s = 1.18, rep read first and det after the detector is selected. The
 figures of section 5 read rep from 76 us and det from 99 us after the
 frame that selects each, with a 10 pF meter; det read much sooner reads
-low and can miss the 10 % limit. It estimates the peak amplitude of the
-output. The whole circuit, with the serial port as SystemVerilog in
+low and can miss the 10 % limit. The reading estimates the peak amplitude
+of the output. The whole circuit, with the serial port as SystemVerilog in
 ngspice, is held to the function and detector rows of section 5. The
 serial port's own figures are below.
 

@@ -95,8 +95,8 @@ only when exactly eight bits were clocked and the key matched.
 The detector reading is s (rep - det), with rep read first and det after
 the detector is selected. The figures of section 4 read rep from 76 us and
 det from 99 us after the frame that selects each, with a 10 pF meter; det
-read much sooner reads low and can miss the 10 % limit. It estimates the
-peak amplitude of the output.
+read much sooner reads low and can miss the 10 % limit. The reading
+estimates the peak amplitude of the output.
 The scale is s = 1.18, with the replica at k = 8/3 times the detector's
 current density.
 
